@@ -1,0 +1,121 @@
+=================================
+ourcolsd design review findings
+=================================
+
+.. ---------------------------------------------------------------------------
+.. design_review.rst  --  findings against the plan, and their cover
+.. ---------------------------------------------------------------------------
+
+1 Findings
+==========
+
+The plan was reviewed by people who had no part in it, working concrete
+cases at the limits. The table below keeps each fault that was shown, its
+severity, the fix now in the design, and the test or run that covers it.
+Results are kept in section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1.8 V follower with its body grounded cannot reach a 1.25 V reset
+       level, and at ss the 0.6 and 0.8 V inputs fell below VREFN, so the
+       count saturated.
+     - serious
+     - Column window 0.20 to 1.10 V, VREFN 0.20 V, VREFP 1.10 V, reset level
+       1.05 V. Bench pixel of 3.3 V devices with a native follower on a
+       3.3 V rail; FD drive from a replica servo at each corner.
+     - conversion bench, rows ``col_min`` and ``col_max`` on the unloaded
+       replica levels at every corner.
+   * - R2
+     - The first signal phi2 used the last reset decision, taken before the
+       flip, and drove OUT to 0.39 V, outside the swing, for 6 to 7 cycles.
+     - serious
+     - The comparator strobes every cycle, gap included; FLIP acts in the
+       first gap cycle, so the first signal phi2 feeds back a decision on
+       the flipped residue.
+     - conversion bench, rows ``out_min`` and ``out_max``: OUT at the end of
+       every enabled phi2 within 0.475 to 0.925 V.
+   * - R3
+     - The counter added each new strobe while the DAC applied the previous
+       one: 2 counts at a zero input, dependent on offsets and the last
+       conversion.
+     - serious
+     - CLR clears the decision register; the count pulse is phi2 & EN & DEC,
+       the very decision that drives Cr.
+     - logic benches ``make tb`` (count equals the applied sum); conversion
+       bench at a zero input; reset test.
+   * - R4
+     - The residual offset read as count plus residue; by the identity it
+       is count minus residue.
+     - moderate
+     - Offset = (D - V_S/(a Vr)) Vr/N at a zero input, V_S = OUT - VG.
+     - ``tests/test_ideal.py``: +5 mV and -5 mV known offsets, both signs,
+       and a check that count plus residue is wrong.
+   * - R5
+     - Phase margin was planned in phi2 only; phi1 hold and reset had 37 to
+       51 degrees.
+     - serious
+     - ``ota_loop`` reports the least margin over phi2, phi1 hold and reset,
+       each with the real switches.
+     - ``ota_loop`` bench, three configurations, every corner.
+   * - R6
+     - A 12-bit counter of D flip-flops and the phase logic made about 890
+       transistors and 185 s a conversion.
+     - serious
+     - Ripple counter of toggle flip-flops with bit inversion at each EN
+       fall; CPU time recorded per conversion.
+     - conversion bench figure ``cpu_s_per_conversion``; logic transistor
+       count printed by ``make logic``.
+   * - R7
+     - 150 MHz into 0.8 pF at 110 uA needs gm/Id 27 and an input pair whose
+       Cgs wrecks beta.
+     - moderate
+     - OTA sized from the settling row: beta fu at least 45 MHz, gm/Id 15 to
+       18, at most 120 uA.
+     - ``settling`` and ``ota_loop`` benches.
+   * - R8
+     - Kit delay cells spread 2.7 to 1 between ss and ff, so a 1.5 to 3 ns
+       gap at every corner cannot be built.
+     - moderate
+     - Gap d of 1 ns at ff and up to 2.7 ns at ss; phase lengths budgeted
+       on it.
+     - ``settling`` bench prints ``gap_ns``; ``logic_check`` prints the gap.
+   * - R9
+     - The noise total came to 51 to 60 uV at ff and 85 C with 0.4 pF
+       capacitors.
+     - moderate
+     - Cs = Cr = 0.5 pF, Cf = 2 pF.
+     - ``noise`` bench at 85 C, every corner.
+   * - R10
+     - 0.46 count was charged to a DC column loading that does not exist;
+       the true error is the kick left at the end of phi1.
+     - moderate
+     - Budget line replaced by the kick residue.
+     - conversion bench: ideal count from the unloaded replica levels.
+   * - S1
+     - With reset 1.05 V the five inputs give the same counts whether the
+       flip works, loses the residue or is missing, so a dead flip passes.
+       At reset 1.055 V and signal 0.65 V a working flip gives 29 and no
+       flip 27.
+     - serious
+     - The third input is reset 1.055 V, signal 0.65 V; the bench reads V
+       before and after FLIP and the row ``flip_error`` holds
+       |V after + V before| within 3% of a Vr.
+     - conversion bench, row ``flip_error``; ``tests/test_ideal.py``
+       (29 against 27).
+   * - S2
+     - FLIP read as a pulse by the sequencer and as a level by the switches
+       would swap the plates back in the second gap cycle.
+     - serious
+     - FLIP is a level, high from the first gap cycle until the next RST;
+       the switch network takes it as a level through a break-before-make
+       pair. The bench drives it so.
+     - conversion bench. Control waveforms from the sequencer RTL wait for
+       the sequencer (listed as open).

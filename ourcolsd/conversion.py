@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+# conversion.py  --  figures of the conversion bench
+# ----------------------------------------------------------------------------
+
+import dataclasses
+import os
+import sys
+from pathlib import Path
+
+from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, twos_complement, worst_error
+from .wave import BadInput, analysis_seconds, read_log_values, read_wrdata
+
+BITS = 12
+INPUTS = 5
+GAP = 4
+TRACES = ["out", "vg", "colrep"] + [f"d{bit}" for bit in range(BITS)]
+SETTINGS = ["fclk_hz", "n_cycles", "t_warm", "n_period", "vdd_v"]
+SAMPLE_EARLY = 5e-9
+
+
+@dataclasses.dataclass
+class Result:
+    count: int
+    ideal: int
+    level_reset: float
+    level_signal: float
+    residue_before_flip: float
+    residue_after_flip: float
+    residue_final: float
+    out_least: float
+    out_greatest: float
+
+
+def measure(folder):
+    folder = Path(folder)
+    settings = read_log_values(folder / "run.log", SETTINGS)
+    traces = read_wrdata(folder / "conversion.dat", TRACES)
+    period, cycles = 1 / settings["fclk_hz"], int(round(settings["n_cycles"]))
+    length, warm, vdd = int(round(settings["n_period"])), settings["t_warm"], settings["vdd_v"]
+    if length != 2 * cycles + GAP + 3:
+        raise BadInput(f"a conversion of {length} cycles does not fit N = {cycles}")
+
+    def residue(when):
+        return traces["out"].at(when) - traces["vg"].at(when)
+
+    results = []
+    for index in range(INPUTS):
+        start = warm + index * length * period
+
+        def cycle(number):
+            return start + number * period
+
+        bits = [int(traces[f"d{bit}"].at(cycle(2 * cycles + 6) + 0.4 * period) > vdd / 2) for bit in range(BITS)]
+        level_reset = traces["colrep"].at(cycle(cycles))
+        level_signal = traces["colrep"].at(cycle(2 * cycles + 4))
+        enabled = [*range(3, cycles + 3), *range(cycles + 7, 2 * cycles + 7)]
+        outs = [traces["out"].at(cycle(number) - SAMPLE_EARLY) for number in enabled]
+        ideal = ideal_count(level_reset - VREFN, level_signal - VREFN, cycles)
+        results.append(Result(
+            twos_complement(bits), ideal.count, level_reset, level_signal,
+            residue(cycle(cycles + 2) - SAMPLE_EARLY), residue(cycle(cycles + 3) - SAMPLE_EARLY),
+            residue(cycle(2 * cycles + 6) - SAMPLE_EARLY), min(outs), max(outs)))
+    return settings, cycles, results, analysis_seconds(folder / "run.log")
+
+
+def figures(cycles, results):
+    """The bench's figures, in order."""
+    zero = [result for result in results if abs(result.level_reset - result.level_signal) < 1e-3]
+    if not zero:
+        raise BadInput("no input has equal reset and signal levels, so no offset can be read")
+    step = GAIN * VR
+    found = {
+        "error_counts": worst_error([r.count for r in results], [r.ideal for r in results]),
+        "offset_uv": 1e6 * offset_volts(zero[0].count, zero[0].residue_final, cycles),
+        "flip_error_pct": max(100 * abs(r.residue_after_flip + r.residue_before_flip) / step for r in results),
+        "flip_largest_residue": max(abs(r.residue_before_flip) / step for r in results),
+        "out_min_v": min(r.out_least for r in results),
+        "out_max_v": max(r.out_greatest for r in results),
+        "col_min_v": min(min(r.level_reset, r.level_signal) for r in results),
+        "col_max_v": max(max(r.level_reset, r.level_signal) for r in results),
+    }
+    for number, result in enumerate(results, 1):
+        found[f"count_{number}"] = result.count
+        found[f"ideal_{number}"] = result.ideal
+        found[f"residue_{number}_before_flip_v"] = result.residue_before_flip
+        found[f"residue_{number}_after_flip_v"] = result.residue_after_flip
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("conversion: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        settings, cycles, results, seconds = measure(folder)
+        found = figures(cycles, results)
+    except BadInput as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    found["cpu_s_per_conversion"] = seconds / INPUTS
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
