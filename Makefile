@@ -19,7 +19,7 @@ TB_BUILD  := build/tb
 PORTS_column_logic := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 PORTS_phase_gen    := VPWR VGND CLK PHI1 PHI1E PHI2 PHI2E STROBE
 
-.PHONY: all logic tb reset conversion clean
+.PHONY: all logic tb counter reset test clean
 .SECONDARY:
 
 all: logic
@@ -54,10 +54,10 @@ $(LOGIC)/%.sp: $(LOGIC)/%.json flow/logic_netlist.py
 # Icarus testbenches
 # ----------------------------------------------------------------------------
 
-tb: conversion reset
+tb: counter reset
 
 # Conversions with random decision streams, on delay-annotated cell models
-conversion: $(TB_BUILD)/column_logic_tb.vvp
+counter: $(TB_BUILD)/column_logic_tb.vvp
 	$(VVP) -n $<
 
 $(TB_BUILD)/column_logic_tb.vvp: tb/column_logic_tb.sv tb/cell_models.sv rtl/column_logic.sv rtl/phase_gen.sv
@@ -71,6 +71,13 @@ reset: $(TB_BUILD)/reset_tb.vvp
 $(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
 	@mkdir -p $(TB_BUILD)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s reset_tb $(KIT_V) $^
+
+# ----------------------------------------------------------------------------
+# Tests: logic benches, then the measurement code
+# ----------------------------------------------------------------------------
+
+test: logic tb
+	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(LOGIC) $(TB_BUILD)

@@ -110,9 +110,15 @@ XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst up en flip
 * ============================================================================
 
 .nodeset v(fdrep)=1.6
-.save v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+
+* KLU cuts the time a point by about a third. Looser abstol, vntol and
+* chgtol were faster again but made the ripple counter miscount, and so
+* did steps of 5 ns and 1 ns, where a flop's clock and the fall of the
+* stage before it landed in one step: the step is held to 0.5 ns.
+.option klu
+.save v(p_twarm) v(p_tcyc) v(p_period) v(vdda) v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 +     v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-.tran 5n {twarm+5*period*tcyc}
+.tran 5n {twarm+5*period*tcyc} 0 0.5n
 
 .meas tran fclk_hz   param='fclk'
 .meas tran n_cycles  param='ncycles'
@@ -120,19 +126,28 @@ XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst up en flip
 .meas tran n_period  param='period'
 .meas tran vdd_v     param='vdd'
 
-* power after the first conversion, supplies and references
-.meas tran ia_avg  avg i(vdda)  from={twarm+period*tcyc} to={twarm+5*period*tcyc}
-.meas tran id_avg  avg i(vddd)  from={twarm+period*tcyc} to={twarm+5*period*tcyc}
-.meas tran irp_avg avg i(vrefp) from={twarm+period*tcyc} to={twarm+5*period*tcyc}
-.meas tran irn_avg avg i(vrefn) from={twarm+period*tcyc} to={twarm+5*period*tcyc}
-.meas tran icm_avg avg i(vcm)   from={twarm+period*tcyc} to={twarm+5*period*tcyc}
-.meas tran power_uw param='-1e6*(vdd*(ia_avg+id_avg)+1.1*irp_avg+0.2*irn_avg+0.7*icm_avg)'
+* ngspice runs the transient a second time for deck-level measures of a
+* waveform, so those are made in .control; these sources carry the timing
+VPTW  p_twarm  0 {twarm}
+VPTC  p_tcyc   0 {tcyc}
+VPPER p_period 0 {period}
 
 .control
 run
+let tfirst = v(p_twarm)[0] + v(p_period)[0]*v(p_tcyc)[0]
+let tlast = v(p_twarm)[0] + 5*v(p_period)[0]*v(p_tcyc)[0]
+meas tran ia_avg  avg i(vdda)  from=$&tfirst to=$&tlast > /dev/null
+meas tran id_avg  avg i(vddd)  from=$&tfirst to=$&tlast > /dev/null
+meas tran irp_avg avg i(vrefp) from=$&tfirst to=$&tlast > /dev/null
+meas tran irn_avg avg i(vrefn) from=$&tfirst to=$&tlast > /dev/null
+meas tran icm_avg avg i(vcm)   from=$&tfirst to=$&tlast > /dev/null
+* power after the first conversion, supplies and references
+let vsupply = v(vdda)[0]
+let power_uw = -1e6*(vsupply*(ia_avg+id_avg) + 1.1*irp_avg + 0.2*irn_avg + 0.7*icm_avg)
+echo "power_uw = $&power_uw"
 linearize v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
 wrdata conversion.dat v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
-rusage totaltime
+rusage
 .endc
 
 .end

@@ -1,4 +1,3 @@
-logic_check: phase generator and column logic on transistors
 * ----------------------------------------------------------------------------
 * logic_check.sp  --  phases and one short conversion of the column logic
 * ----------------------------------------------------------------------------

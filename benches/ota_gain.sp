@@ -1,4 +1,6 @@
-ota_gain  --  OTA DC gain across the integrator output swing
+* ----------------------------------------------------------------------------
+* ota_gain.sp  --  OTA DC gain across the output swing
+* ----------------------------------------------------------------------------
 
 .include ../spice/ota.sp
 .include ../spice/bias.sp

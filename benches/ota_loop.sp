@@ -77,13 +77,33 @@ meas ac fu_reset when trdb=0 fall=1
 meas ac ph_phi2  find t2ph at=fu_phi2
 meas ac ph_hold  find t1ph at=fu_hold
 meas ac ph_reset find trph at=fu_reset
-meas ac dc_gain_phi2_db find t2db at=1e3
+meas ac loop_gain_phi2_1khz_db find t2db at=1e3
 let pm_phi2  = 180 + ph_phi2
 let pm_hold  = 180 + ph_hold
 let pm_reset = 180 + ph_reset
 let fu_phi2_mhz  = fu_phi2/1e6
 let fu_hold_mhz  = fu_hold/1e6
 let fu_reset_mhz = fu_reset/1e6
+* the phase is unwrapped from 1 kHz, near the L and Cf resonance, so each
+* margin is brought back into (-180, 180]
+while pm_phi2 gt 180
+  let pm_phi2 = pm_phi2 - 360
+end
+while pm_hold gt 180
+  let pm_hold = pm_hold - 360
+end
+while pm_reset gt 180
+  let pm_reset = pm_reset - 360
+end
+while pm_phi2 le -180
+  let pm_phi2 = pm_phi2 + 360
+end
+while pm_hold le -180
+  let pm_hold = pm_hold + 360
+end
+while pm_reset le -180
+  let pm_reset = pm_reset + 360
+end
 let phase_margin_deg = pm_phi2
 if pm_hold lt phase_margin_deg
   let phase_margin_deg = pm_hold

@@ -1,4 +1,6 @@
-startup  --  bias start-up from a 1 us supply ramp
+* ----------------------------------------------------------------------------
+* startup.sp  --  bias start-up from a 1 us supply ramp
+* ----------------------------------------------------------------------------
 
 .include ../spice/ota.sp
 .include ../spice/bias.sp

@@ -15,25 +15,39 @@ Each note gives what failed, its cause and the fix that was made.
    At ``reltol=1e-4`` thirty cycles of the channel took 170 s, about 760 s a
    64+64 conversion against 150 s. The tight tolerance tripled the time
    points and each costs about 15 ms with the logic cells. Fix: the default
-   ``reltol`` (1e-3), which gave 0.7 s a cycle.
+   ``reltol`` (1e-3) and the KLU solver.
 
-1.2 Settling figures computed from deck measures
+1.2 Conversion ran twice
+   A deck-level ``.meas tran ... avg`` next to a ``.control`` section made
+   ngspice run the whole transient a second time after the control
+   section. Fix: waveform measures are made inside ``.control``; only
+   ``.meas ... param`` lines stay in the deck.
+
+1.3 Ripple counter miscounted in the conversion deck
+   With looser ``abstol``, ``vntol`` and ``chgtol``, or with time steps up
+   to 5 ns or 1 ns, a flop's clock edge and the fall of the stage before it
+   landed in one time step and the flop did not toggle (one bit lost in a
+   few hundred cycles; at 0.5 ns and 0.1 ns steps the same cycles counted
+   right). Fix: default tolerances and a 0.5 ns step limit in the
+   conversion deck.
+
+1.4 Settling figures computed from deck measures
    ``.meas`` results of the deck are not vectors of the ``.control``
    section, so ``let band = ... v_final`` failed. Fix: all measures of the
    settling bench run inside ``.control``.
 
-1.3 Loop gain flat at 14 dB in phi2 and hold
+1.5 Loop gain flat at 14 dB in phi2 and hold
    The DC path across Cf was a 1 TOhm resistor, which ngspice's gmin of
    1 pS swamps: the OTA input sat at half the output and the OTA was out
    of its operating point. Fix: a 1 MH inductor sets the DC point in the
    loop and noise benches, and is open at every analysed frequency.
 
-1.4 Noise of the transfer read 332 uV a cycle
+1.6 Noise of the transfer read 332 uV a cycle
    ``V(out,vg)`` includes the thermal noise of the switches in series with
    Cf, which reaches tens of GHz and is never held on Cf. Fix: the noise
    bench reads the voltage across the Cf plates.
 
-1.5 Comparison signs in ``.control``
+1.7 Comparison signs in ``.control``
    ``<`` and ``>`` in ``let`` and ``if`` are taken as redirection, so
    ``let bit = a > b`` wrote a file. Fix: ``lt`` and ``gt``.
 
@@ -54,3 +68,62 @@ Each note gives what failed, its cause and the fix that was made.
    The constant-gm reference follows res_high_po, whose low corner raises
    every mirrored current at ff. OTA headroom and current are checked at ff,
    not only at tt.
+
+2.4 Phase margin 23 degrees in hold and reset
+   With beta near 1 and only wiring on OUT, the crossover in phi1 hold and
+   reset was three to four times that of phi2, where the folding and mirror
+   poles cost the phase. Fix: a 1.25 pF hold load on OUT whose far plate is
+   grounded outside phi2 and floats in phi2; margins are now 63 to 69
+   degrees at every corner (``ota_loop``).
+
+2.5 Hold load kicks OUT before the strobe
+   When phi2e falls the floating plate of the hold load is grounded, and OUT
+   is pulled by most of that phi2's step. The comparator strobes 2d later,
+   so some decisions are taken on a disturbed OUT and the residue spans
+   about 0.45 to 0.98 V instead of 0.475 to 0.925 V. The count identity
+   holds, since the counter counts the applied decisions. Not fixed yet:
+   the strobe must come after the OTA has restored OUT, or the hold load
+   must be connected after the decision.
+
+2.6 OUT-side transmission gates weak at ss
+   At ss, 1.62 V, -20 C a standard PMOS in the Cf transmission gates nearly
+   turned off near 0.95 V, which put a pole inside the loop and an overshoot
+   above the swing. Fix: lvt PMOS, w = 24 um, l = 0.35 um.
+
+2.7 Integrator settling at ss
+   The step of a Vr settles in 56 ns at ss against 40 ns. The cascode bias
+   line of the OTA was kicked by the output swing and recovered through a
+   2.5 uA diode; tripling that current took 64 ns to 56 ns. A tail of about
+   10 ns on VG and the top plates remains, its cause not yet found.
+
+2.8 Noise of the phi2 transfer
+   The estimate is 87 uV at tt against 60 uV. The folding current sinks give
+   about 60% of the transfer term; narrower sinks lowered the noise but took
+   the ff gain to 56.5 dB at OUT = 0.475 V. Not fixed yet.
+
+3 Logic
+=======
+
+3.1 Delay cell stops ngspice at ss
+   ``dlygate4sd3_1`` has an hvt PMOS whose model fails a BSIM4 check (Dsub
+   negative) at ss, -20 C. Fix: ``clkdlybuf4s50_1`` and ``clkdlybuf4s25_1``.
+
+3.2 Inversion lost on the kit's functional models
+   The kit's functional Verilog gives no gate delays, so the EN inverter and
+   the EN delay switched at one instant and the inversion at each EN fall
+   was lost. Fix: the counter bench uses timed models of the cells
+   (``tb/cell_models.sv``).
+
+3.3 Per-column logic over its budget
+   The ripple counter with inversion needs a flip-flop, an inverter and an
+   o21ai a stage, 36 transistors, so the column logic is 502 transistors
+   against 400. Not fixed yet; every function is kept.
+
+3.4 Counter inversion lost at ss
+   At ss the low pulse that every stage clock takes at an EN fall lasted
+   only 0.32 ns, the delay of one delay cell less an inverter, and a flop
+   whose clock-low time is that short does not take its new D: the
+   inversion left some bits as they were. This is a circuit fault, not a
+   numerical one (it showed at 0.1 ns steps too). Fix: three delay cells
+   on the delayed EN, about 1 ns at ff and 2.4 ns at ss; the column logic
+   grows to 502 transistors.

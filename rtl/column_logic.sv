@@ -56,8 +56,14 @@ module column_logic (
   // Enable and its delayed copy
   // The delayed copy must fall well after enable_bar rises: every stage clock
   // is first pulled low, then all rise together, so each stage toggles once.
+  // That low pulse must outlast the flops' minimum clock-low width at ss,
+  // so three delay cells, about 1 ns at ff and 2.4 ns at ss.
+  logic [1:0] enable_chain;
+
   sky130_fd_sc_hd__inv_1           enable_inverter (.A(EN), .Y(enable_bar));
-  sky130_fd_sc_hd__clkdlybuf4s50_1 enable_delay    (.A(EN), .X(enable_delayed));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 enable_delay_1  (.A(EN), .X(enable_chain[0]));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 enable_delay_2  (.A(enable_chain[0]), .X(enable_chain[1]));
+  sky130_fd_sc_hd__clkdlybuf4s50_1 enable_delay_3  (.A(enable_chain[1]), .X(enable_delayed));
 
   // Ripple counter of toggle stages
   assign stage_input = {count[Bits-2:0], count_pulse_bar};

@@ -8,8 +8,8 @@
 XMB0  IBIAS      IBIAS      VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=4     l=1     nf=1   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ diode for the 5 uA sunk at IBIAS
 XMB1  bias_n     IBIAS      VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=1.6   l=1     nf=1   ad=0.464  as=0.464  pd=3.78   ps=3.78   $ 2.5 uA
 XMB2  bias_n     bias_n     VSS        VSS        sky130_fd_pr__nfet_01v8     w=3.3   l=2     nf=1   ad=0.957  as=0.957  pd=7.18   ps=7.18   $ sink reference, 1:18 to XMN
-XMB3  cascode_n  IBIAS      VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=1.6   l=1     nf=1   ad=0.464  as=0.464  pd=3.78   ps=3.78   $ 2.5 uA
-XMB4  cascode_n  cascode_n  VSS        VSS        sky130_fd_pr__nfet_01v8     w=0.55  l=3     nf=1   ad=0.16   as=0.16   pd=1.68   ps=1.68   $ weak diode, fold near 0.22 V, 0.28 V at ff
+XMB3  cascode_n  IBIAS      VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=4.8   l=1     nf=3   ad=0.696  as=1.392  pd=5.38   ps=10.76  $ 7.5 uA: cascode_n recovers from the output swing in a few ns
+XMB4  cascode_n  cascode_n  VSS        VSS        sky130_fd_pr__nfet_01v8     w=1.65  l=3     nf=1   ad=0.48   as=0.48   pd=3.88   ps=3.88   $ weak diode, fold near 0.19 V at ss, 0.28 V at ff
 XMB5  cascode_p  bias_n     VSS        VSS        sky130_fd_pr__nfet_01v8     w=3.3   l=2     nf=1   ad=0.957  as=0.957  pd=7.18   ps=7.18   $ 2.5 uA
 XMB6  cascode_p  cascode_p  VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=3     l=4     nf=1   ad=0.87   as=0.87   pd=6.58   ps=6.58   $ weak diode, Vsg(XMP1) + 0.3 V
 XMB7  cascode_in IBIAS      VDDA       VDDA       sky130_fd_pr__pfet_01v8_lvt w=1.6   l=1     nf=1   ad=0.464  as=0.464  pd=3.78   ps=3.78   $ 2.5 uA

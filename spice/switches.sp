@@ -44,11 +44,12 @@ XM7  TOP  VGON   VG   VSS  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 
 XM8  CFA  FA     VG   VSS  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM9  CFB  FB     VG   VSS  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* OUT side TGs, wide: they sit in series with Cf inside the loop
+* OUT side TGs, wide: they sit in series with Cf inside the loop. lvt PMOS,
+* since a standard one nearly turns off near 0.95 V at ss, 1.62 V, -20 C.
 XM10 CFB  FA     OUT  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM11 CFB  FAB    OUT  VDDA sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM11 CFB  FAB    OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM12 CFA  FB     OUT  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM13 CFA  FBB    OUT  VDDA sky130_fd_pr__pfet_01v8 w=16  l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM13 CFA  FBB    OUT  VDDA sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * reset: plates shorted, OTA in unity feedback
 XM14 CFA  RST    CFB  VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
