@@ -199,14 +199,170 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from the schematic with junction areas and estimated
-wire loads, in the sign-off run ``signoff run signoff/ourcolsd.toml`` on this
-commit, unless another run is named. Corners: tt 1.8 V 27 C; ss 1.62 V -20 C
+wire loads, in one run: ``signoff run signoff/ourcolsd.toml`` inside
+``.ci/run`` on a clean clone of commit 9292d79. Corners: tt 1.8 V 27 C; ss 1.62 V -20 C
 with high resistors and capacitors; ff 1.98 V 85 C with low ones; "3
 samples" means a fixed-seed mismatch run at each corner. Noise is an estimate
 from ``.noise``: each phase's network is held static and its noise
 integrated, since ngspice has no periodic noise analysis.
 
-CHARACTERISTICS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - tt
+     - Unit
+     - Status
+   * - 64+64 conversion, worst abs(count - ideal), tt
+     - at most 1
+     - 64
+     - tt
+     - 64
+     - count
+     - missed
+   * - the same, tt ss ff, 3 samples each
+     - at most 2
+     - 158
+     - ff sample 1
+     - 
+     - count
+     - missed
+   * - the same at 20 MHz, tt (stretch)
+     - at most 2
+     - 2
+     - tt fclk=20000000.0
+     - 2
+     - count
+     - met (stretch)
+   * - residual offset after CDS, tt
+     - reported
+     - -8.993e+05
+     - tt
+     - -8.993e+05
+     - uV
+     - reported
+   * - channel power, logic included, tt, 10 MHz
+     - at most 500
+     - 253.5
+     - tt
+     - 253.5
+     - uW
+     - met
+   * - integrator settling to 0.1% of a Vr
+     - at most 40
+     - 56.77
+     - ss
+     - 32
+     - ns
+     - missed
+   * - OTA DC gain, least over 0.475 to 0.925 V
+     - at least 66
+     - 67.1
+     - ff
+     - 71.73
+     - dB
+     - met
+   * - phase margin, least of phi2, hold, reset
+     - at least 60
+     - 63.1
+     - ff
+     - 68.55
+     - deg
+     - met
+   * - input noise a conversion, 85 C, .noise estimate
+     - at most 60
+     - 91.25
+     - ff temp=85
+     - 84.75
+     - uV
+     - missed
+   * - bias start-up to 90%
+     - at most 5
+     - 0.9486
+     - ss
+     - 0.8194
+     - us
+     - met
+   * - unknown outputs after reset (Icarus)
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - count
+     - met
+   * - flip error, share of a Vr, 3 samples
+     - at most 5
+     - 7.253
+     - ff sample 3
+     - 
+     - %
+     - missed
+   * - least OUT at the end of phi2, 3 samples
+     - at least 0.475
+     - 0.4051
+     - ff sample 1
+     - 
+     - V
+     - missed
+   * - greatest OUT at the end of phi2, 3 samples
+     - at most 0.925
+     - 1.128
+     - ss sample 2
+     - 
+     - V
+     - missed
+   * - least unloaded column level
+     - at least 0.20
+     - 0.25
+     - tt sample 1
+     - 
+     - V
+     - met
+   * - greatest unloaded column level
+     - at most 1.10
+     - 1.055
+     - tt sample 1
+     - 
+     - V
+     - met
+   * - comparator decision on 1 mV
+     - at most 5
+     - 1.986
+     - ss
+     - 0.609
+     - ns
+     - met
+   * - wrong comparator decisions
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - count
+     - met
+   * - least phi1-phi2 gap
+     - at least 1
+     - 1.132
+     - ff
+     - 1.463
+     - ns
+     - met
+   * - greatest phi1-phi2 gap
+     - at most 3
+     - 2.688
+     - ss
+     - 1.565
+     - ns
+     - met
+   * - count of the synthesised logic, 8+8 cycles
+     - -3
+     - -3
+     - tt
+     - -3
+     - count
+     - met
 
 6 Plots
 =======
@@ -215,8 +371,9 @@ The plot below shows the residue V = OUT - VG at the end of each cycle and
 the counter value through the third input of the conversion bench (reset
 1.055 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
-``doc/plots.py`` from the tt run of the conversion bench in the sign-off run,
-on the schematic.
+``doc/plots.py`` from the tt run of the conversion bench in the same
+sign-off run, on the schematic; that input counted 28 against an ideal of
+29.
 
 .. image:: conversion.png
 
@@ -226,4 +383,14 @@ on the schematic.
 Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
-OPEN_ITEMS
+The first cut converts, but its counter is not yet reliable in the
+conversion bench: in the sign-off run one tt conversion lost a bit and
+some corner samples miscounted (design failures, note 3.5), so the row at
+typical is open as well as the row over corners. The hold load that gives
+the OTA its margin in phi1 hold and reset kicks OUT just before the
+strobe, so OUT leaves the 0.475 to 0.925 V swing (note 2.5). Settling at ss
+(note 2.7), the noise estimate (note 2.8) and the flip error over corners
+are missed. The per-column logic is 502 transistors against a budget of
+400, and a conversion takes 369 s of one core at tt against 150 s. The
+real-number model, the global sequencer, the OpenROAD flow and the layouts
+of the OTA, comparator and capacitor array are not built yet.

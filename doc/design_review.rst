@@ -119,3 +119,53 @@ Results are kept in section 2.
        pair. The bench drives it so.
      - conversion bench. Control waveforms from the sequencer RTL wait for
        the sequencer (listed as open).
+
+2 Results
+=========
+
+The results below are from the sign-off run inside ``.ci/run`` on a clean
+clone of commit 9292d79 (schematic) and from ``make test`` in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - #
+     - Result
+   * - R1
+     - Unloaded replica levels 0.25 to 1.055 V at tt, ss and ff in every
+       mismatch sample, inside the 0.20 to 1.10 V window: ``col_min`` and
+       ``col_max`` met.
+   * - R2
+     - OUT at the end of the enabled phi2s spans 0.405 V (ff, sample 1) to
+       1.128 V (ss, sample 2): ``out_min`` and ``out_max`` missed. The cause
+       is the hold-load kick just before the strobe (design failures, note
+       2.5), not the first signal phi2; open in ``signoff/pending``.
+   * - R3
+     - ``make test``: 405455 checks of count against applied decisions with 0
+       failures, reset test 0 unknown outputs; ``logic_check`` on
+       transistors counts -3 as expected at every corner. In the conversion
+       bench at tt the zero input counted -64, a lost bit of the counter
+       (note 3.5); open.
+   * - R4
+     - ``tests/test_ideal.py`` passes with +5, -5, +0.3 and -0.3 mV.
+   * - R5
+     - Least phase margin over phi2, hold and reset 68.6 deg at tt, 68.9 at
+       ss, 63.1 at ff: met.
+   * - R6
+     - 369 s of one core a conversion at tt (250 to 374 s over the runs)
+       against 150 s; column logic 502 transistors against 400; the whole
+       ``.ci/run`` took 3400 s. Both budgets open.
+   * - R7
+     - Settling 32 ns at tt, 24 at ff, 56.8 at ss against 40; open.
+   * - R8
+     - Gap 1.46 ns at tt, 2.46 at ss, 1.13 at ff (``logic_check``): met.
+   * - R9
+     - Noise estimate 85 uV at tt, 74 at ss, 91 at ff at 85 C against 60;
+       open.
+   * - R10
+     - The ideal count is computed from the replica's unloaded levels in
+       every run.
+   * - S1
+     - ``flip_error`` 3.5 to 7.3% of a Vr against 5; open. A dead flip gives
+       more than 100%.

@@ -127,3 +127,15 @@ Each note gives what failed, its cause and the fix that was made.
    numerical one (it showed at 0.1 ns steps too). Fix: three delay cells
    on the delayed EN, about 1 ns at ff and 2.4 ns at ss; the column logic
    grows to 502 transistors.
+
+3.5 Counter still miscounts in the channel
+   In the sign-off run on a clean clone the tt run of the conversion bench
+   lost bit 6 in its first conversion (count -64 against an ideal of 0),
+   and one ff mismatch sample counted two for every pulse, stage 0
+   toggling twice, although the Icarus benches and the 8+8-cycle
+   ``logic_check`` deck count right at every corner. Cause not found yet.
+   The suspects are a race inside the toggle stage (D is ~Q through one
+   inverter, the clock comes from an o21ai_0) and the time step, since
+   steps of 5 ns and 1 ns showed the same symptom and finer steps cured the
+   cases that were rerun. Not fixed: the next step is a failing case at
+   0.1 ns, then a stronger stage clock and a slower feedback.
