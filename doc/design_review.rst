@@ -107,7 +107,7 @@ Results are kept in section 2.
      - serious
      - The third input is reset 1.055 V, signal 0.65 V; the bench reads V
        before and after FLIP and the row ``flip_error`` holds
-       |V after + V before| within 5% of a Vr.
+       ``|V after + V before|`` within 5% of a Vr.
      - conversion bench, row ``flip_error``; ``tests/test_ideal.py``
        (29 against 27).
    * - S2

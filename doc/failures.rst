@@ -55,7 +55,7 @@ Each note gives what failed, its cause and the fix that was made.
 ==========
 
 2.1 Input pair out of headroom with standard PMOS
-   ``pfet_01v8`` needs about 1.0 V of |Vgs| at gm/Id 16, which does not fit
+   ``pfet_01v8`` needs about 1.0 V of gate drive (Vsg) at gm/Id 16, which does not fit
    below a 0.70 V common mode on 1.62 V. Fix: lvt PMOS for the pair and the
    loads, with a cascode on each input device, since the lvt device at
    L = 0.35 um has an Early voltage near 1 V.
