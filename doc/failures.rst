@@ -6,7 +6,10 @@ ourcolsd design failures
 .. failures.rst  --  failures met in design, with cause and fix
 .. ---------------------------------------------------------------------------
 
-Each note gives what failed, its cause and the fix that was made.
+Each note gives what failed, its cause and the fix that was made. Figures
+in the notes are from the schematic, in runs of one bench at one corner
+(``signoff sim`` or a copy of its deck with a changed step or saved nodes),
+unless a note names the sign-off run inside ``.ci/run``.
 
 1 Benches
 =========
