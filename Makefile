@@ -16,24 +16,35 @@ PYTHON    ?= python3
 LOGIC     := build/logic
 TB_BUILD  := build/tb
 
-PORTS_column_logic := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
-PORTS_phase_gen    := VPWR VGND CLK PHI1 PHI1E PHI2 PHI2E STROBE
+PORTS_column_logic   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
+PORTS_column_front   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN CLEAR_B COUNT_B
+PORTS_column_counter := VPWR VGND CLEAR_B EN COUNT_B $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11,Q_$(bit))
+PORTS_phase_gen      := VPWR VGND CLK PHI1 PHI1E PHI2 PHI2E STROBE
 
-.PHONY: all logic tb counter reset test clean
+SOURCE_column_logic   := rtl/column_logic.sv
+SOURCE_column_front   := rtl/column_logic.sv
+SOURCE_column_counter := rtl/column_logic.sv
+SOURCE_phase_gen      := rtl/phase_gen.sv
+
+BLOCKS := column_logic column_front column_counter phase_gen
+REPLAY := build/replay
+
+.PHONY: all logic replay tb counter reset test conversion-transistors clean
 .SECONDARY:
+.SECONDEXPANSION:
 
-all: logic
+all: logic replay
 
 # ----------------------------------------------------------------------------
 # Synthesis to sky130_fd_sc_hd
 # ----------------------------------------------------------------------------
 
-logic: $(LOGIC)/column_logic.sp $(LOGIC)/phase_gen.sp
+logic: $(foreach block,$(BLOCKS),$(LOGIC)/$(block).sp)
 	@for netlist in $^; do \
 	  echo "$$(basename $$netlist .sp): $$(sed -n 2p $$netlist | sed 's/^\* //')"; \
 	done
 
-$(LOGIC)/%.json: rtl/%.sv
+$(LOGIC)/%.json: $$(SOURCE_$$*)
 	@mkdir -p $(LOGIC)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC)/$*.yosys.log -p "\
 	  read_liberty -lib $(LIBERTY); \
@@ -44,11 +55,24 @@ $(LOGIC)/%.json: rtl/%.sv
 	  abc -liberty $(LIBERTY); \
 	  opt_clean -purge; \
 	  check -assert; \
+	  write_verilog -noattr $(LOGIC)/$*.v; \
 	  write_json $@"
 
 $(LOGIC)/%.sp: $(LOGIC)/%.json flow/logic_netlist.py
 	$(PYTHON) flow/logic_netlist.py $< $(KIT_SPICE) $* $@ \
-	  --source rtl/$*.sv --ports "$(PORTS_$*)"
+	  --source $(SOURCE_$*) --ports "$(PORTS_$*)"
+
+# ----------------------------------------------------------------------------
+# Gate-level counter replayed by the conversion bench
+# ----------------------------------------------------------------------------
+
+# The synthesised counter netlist on the timed cell models
+replay: $(REPLAY)/counter_replay
+
+$(REPLAY)/counter_replay: benches/counter_replay.sv $(LOGIC)/column_counter.json tb/cell_models.sv
+	@mkdir -p $(REPLAY)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s counter_replay \
+	  benches/counter_replay.sv $(LOGIC)/column_counter.v tb/cell_models.sv
 
 # ----------------------------------------------------------------------------
 # Icarus testbenches
@@ -76,8 +100,23 @@ $(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
 # Tests: logic benches, then the measurement code
 # ----------------------------------------------------------------------------
 
-test: logic tb
+test: logic replay tb
 	$(PYTHON) -m pytest -q tests
 
+# ----------------------------------------------------------------------------
+# All-transistor conversion, 64+64 cycles, five inputs, ff
+# ----------------------------------------------------------------------------
+
+# signoff draws two mismatch samples at the least (1 and 2), one core each;
+# the counts are printed by sample
+TRANSISTOR_RUN := build/conversion_transistors
+
+conversion-transistors: logic
+	signoff sim signoff/ourcolsd.toml conversion_transistors --corner ff --samples 2 \
+	  --at ncycles=64 --at inputs=5 -j 2 --out $(TRANSISTOR_RUN); status=$$?; \
+	for run in $(TRANSISTOR_RUN)/spec/conversion_transistors/*/; do \
+	  echo "$$run"; $(PYTHON) -m ourcolsd.power $$run; \
+	done; exit $$status
+
 clean:
-	rm -rf $(LOGIC) $(TB_BUILD)
+	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY)

@@ -2,108 +2,27 @@
 * conversion.sp  --  channel on the bench pixel, five DC inputs
 * ----------------------------------------------------------------------------
 
-.include ../spice/channel.sp
-.include pixel.sp
-
-* ============================================================================
-* Conditions
-* ============================================================================
-
 .param fclk    = 10e6
 .param ncycles = 64
-.param tcyc    = {1/fclk}
-.param period  = {2*ncycles+7}
-.param twarm   = {10*tcyc}
-.param tseq    = 2n
-.param tedge   = 1n
-.param vpix    = 3.3
 
-* unloaded column levels, reset then signal, of the five conversions
-.param lr1 = 1.050   ls1 = 1.050
-.param lr2 = 1.050   ls2 = 0.850
-.param lr3 = 1.055   ls3 = 0.650
-.param lr4 = 1.050   ls4 = 0.450
-.param lr5 = 1.050   ls5 = 0.250
+.include ../spice/channel.sp
+.include sequence.sp
 
 * ============================================================================
-* Supplies and references
+* Channel, counter replayed on its gate-level netlist
 * ============================================================================
 
-VDDA  vdda  0 {vdd}
-VDDD  vddd  0 {vdd}
-VPIX  vpixel 0 {vpix}
-VREFP refp_s 0 1.10
-VREFN refn_s 0 0.20
-VCM   vcm_s  0 0.70
-RREFP refp_s vrefp 50
-RREFN refn_s vrefn 50
-RVCM  vcm_s  vcm   50
+XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst up en flip dec clearb countb channel_core
 
-* ============================================================================
-* Clock and sequencer, cycle order of one conversion
-* ============================================================================
-
-* A cycle starts at a rising CLK edge. Sequencer levels change tseq after it:
-* CLR, RST in cycles 0 and 1, reset phase 2 to N+1, gap N+2 to N+5 with FLIP
-* from the first gap cycle, signal phase N+6 to 2N+5, done in 2N+6.
-VCLK  clk_s 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {tcyc/2-tedge} {tcyc})
-RCLK  clk_s clk 1k
-
-VCLR  clr_s 0 PWL(0 {vdd} {tcyc+tseq} {vdd} {tcyc+tseq+tedge} 0
-+     {(period-0.25)*tcyc} 0 {(period-0.25)*tcyc+tedge} {vdd} {period*tcyc} {vdd}) td={twarm} r=0
-VRST  rst_s 0 PWL(0 {vdd} {2*tcyc+tseq} {vdd} {2*tcyc+tseq+tedge} 0
-+     {(period-0.5)*tcyc} 0 {(period-0.5)*tcyc+tedge} {vdd} {period*tcyc} {vdd}) td={twarm} r=0
-VUP   up_s  0 PWL(0 {vdd} {(ncycles+2)*tcyc+tseq} {vdd} {(ncycles+2)*tcyc+tseq+tedge} 0
-+     {(period-0.5)*tcyc} 0 {(period-0.5)*tcyc+tedge} {vdd} {period*tcyc} {vdd}) td={twarm} r=0
-VEN   en_s  0 PWL(0 0 {2*tcyc+tseq} 0 {2*tcyc+tseq+tedge} {vdd}
-+     {(ncycles+2)*tcyc+tseq} {vdd} {(ncycles+2)*tcyc+tseq+tedge} 0
-+     {(ncycles+6)*tcyc+tseq} 0 {(ncycles+6)*tcyc+tseq+tedge} {vdd}
-+     {(2*ncycles+6)*tcyc+tseq} {vdd} {(2*ncycles+6)*tcyc+tseq+tedge} 0 {period*tcyc} 0) td={twarm} r=0
-VFLIP flip_s 0 PWL(0 0 {(ncycles+2)*tcyc+tseq} 0 {(ncycles+2)*tcyc+tseq+tedge} {vdd}
-+     {(period-0.5)*tcyc} {vdd} {(period-0.5)*tcyc+tedge} 0 {period*tcyc} 0) td={twarm} r=0
-RCLR  clr_s  clr  1k
-RRST  rst_s  rst  1k
-RUP   up_s   up   1k
-REN   en_s   en   1k
-RFLIP flip_s flip 1k
-
-* pixel reset through the reset phase, transfer through the signal phase
-VPRST prst 0 PWL(0 {vpix} {(ncycles+2)*tcyc+tseq} {vpix} {(ncycles+2)*tcyc+tseq+tedge} 0
-+     {(period-0.5)*tcyc+5n} 0 {(period-0.5)*tcyc+5n+tedge} {vpix} {period*tcyc} {vpix}) td={twarm} r=0
-VTX   tx   0 PWL(0 0 {(ncycles+3)*tcyc+tseq} 0 {(ncycles+3)*tcyc+tseq+tedge} {vpix}
-+     {(period-0.5)*tcyc} {vpix} {(period-0.5)*tcyc+tedge} 0 {period*tcyc} 0) td={twarm} r=0
-VRSG  rsg  0 {vpix}
-
-* ============================================================================
-* Pixel and its replica
-* ============================================================================
-
-* target column level, stepped between the phases of each conversion
-VTGT tgt 0 PWL(0 {lr1}
-+ {twarm+(ncycles+2.5)*tcyc} {lr1} {twarm+(ncycles+2.5)*tcyc+tedge} {ls1}
-+ {twarm+1*period*tcyc} {ls1} {twarm+1*period*tcyc+tedge} {lr2}
-+ {twarm+(1*period+ncycles+2.5)*tcyc} {lr2} {twarm+(1*period+ncycles+2.5)*tcyc+tedge} {ls2}
-+ {twarm+2*period*tcyc} {ls2} {twarm+2*period*tcyc+tedge} {lr3}
-+ {twarm+(2*period+ncycles+2.5)*tcyc} {lr3} {twarm+(2*period+ncycles+2.5)*tcyc+tedge} {ls3}
-+ {twarm+3*period*tcyc} {ls3} {twarm+3*period*tcyc+tedge} {lr4}
-+ {twarm+(3*period+ncycles+2.5)*tcyc} {lr4} {twarm+(3*period+ncycles+2.5)*tcyc+tedge} {ls4}
-+ {twarm+4*period*tcyc} {ls4} {twarm+4*period*tcyc+tedge} {lr5}
-+ {twarm+(4*period+ncycles+2.5)*tcyc} {lr5} {twarm+(4*period+ncycles+2.5)*tcyc+tedge} {ls5})
-
-* replica FD servo: integrates until the replica column sits at the target
-XREP  vpixel 0 colrep fdrep pixel_replica
-GSRV  0 fdrep tgt colrep 1m
-CSRV  fdrep 0 1p
-EDRV  fddrv 0 fdrep 0 1
-
-XPIX  vpixel 0 col prst tx rsg fddrv fddrv pixel
-
-* ============================================================================
-* Channel
-* ============================================================================
-
-XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst up en flip
-+    d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 dec channel
+* The count gate, clear inverter, decision latch, DAC select and phases
+* are transistors here. The twelve toggle stages are a pure sink, so the
+* post step replays their synthesised netlist in Icarus on the count,
+* enable and clear lines of this run. Each line carries the kit pin load
+* of the stages: o21ai_0 A1 on the count line, inv_1 and clkdlybuf4s50_1
+* A on EN, twelve dfrtp_1 RESET_B on the clear line.
+CLCNT countb 0 1.75f
+CLEN  en     0 4.5f
+CLCLR clearb 0 43f
 
 * ============================================================================
 * Run
@@ -111,14 +30,20 @@ XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst up en flip
 
 .nodeset v(fdrep)=1.6
 
-* KLU cuts the time a point by about a third. Looser abstol, vntol and
-* chgtol were faster again but made the ripple counter miscount, and so
-* did steps of 5 ns and 1 ns, where a flop's clock and the fall of the
-* stage before it landed in one step: the step is held to 0.5 ns.
-.option klu
-.save v(p_twarm) v(p_tcyc) v(p_period) v(vdda) v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-+     v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-.tran 5n {twarm+5*period*tcyc} 0 0.5n
+* Kit logic rings under the trapezoidal rule (settled nets change sign at
+* every step), so the deck integrates by gear. Most time points went to
+* the charge tolerance of the logic's small internal nodes: chgtol 0.1 pC
+* takes 2.4 times fewer, and moved OUT at the end of phi2 by no more than
+* the default did against reltol 1e-4 with a 0.2 ns step (2.2 against
+* 2.0 mV, 8+8 cycles at tt); at 0.3 pC decisions changed. Under gear,
+* at this tolerance and at the default one, a latch can flip in the step
+* at a CLK edge (design failures, note 3.10), so the post step holds DEC
+* still while the top plates reach VG and equal to the comparator's
+* decision, besides the count.
+.option klu method=gear chgtol=1e-13
+.save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
++     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq)
+.tran 5n {twarm+5*period*tcyc} 0 5n
 
 .meas tran fclk_hz   param='fclk'
 .meas tran n_cycles  param='ncycles'
@@ -133,20 +58,10 @@ VPTC  p_tcyc   0 {tcyc}
 VPPER p_period 0 {period}
 
 .control
+set num_threads=1
 run
-let tfirst = v(p_twarm)[0] + v(p_period)[0]*v(p_tcyc)[0]
-let tlast = v(p_twarm)[0] + 5*v(p_period)[0]*v(p_tcyc)[0]
-meas tran ia_avg  avg i(vdda)  from=$&tfirst to=$&tlast > /dev/null
-meas tran id_avg  avg i(vddd)  from=$&tfirst to=$&tlast > /dev/null
-meas tran irp_avg avg i(vrefp) from=$&tfirst to=$&tlast > /dev/null
-meas tran irn_avg avg i(vrefn) from=$&tfirst to=$&tlast > /dev/null
-meas tran icm_avg avg i(vcm)   from=$&tfirst to=$&tlast > /dev/null
-* power after the first conversion, supplies and references
-let vsupply = v(vdda)[0]
-let power_uw = -1e6*(vsupply*(ia_avg+id_avg) + 1.1*irp_avg + 0.2*irn_avg + 0.7*icm_avg)
-echo "power_uw = $&power_uw"
-linearize v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
-wrdata conversion.dat v(xdut.out) v(xdut.vg) v(colrep) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
+wrdata conversion.dat v(xdut.out) v(xdut.vg) v(colrep) v(dec) v(en) v(countb) v(clearb)
++ v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq)
 rusage
 .endc
 

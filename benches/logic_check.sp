@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* logic_check.sp  --  phases and one short conversion of the column logic
+* logic_check.sp  --  phases and transistor counter, long carries
 * ----------------------------------------------------------------------------
 
 .include ../build/logic/phase_gen.sp
@@ -12,23 +12,26 @@ Vdd  vpwr 0 {vdd}
 * Stimulus, 1 ns edges through 1 kOhm
 * ----------------------------------------------------------------------------
 
-* 10 MHz clock, first rise at 20 ns, cycle k rises at 20 + 100 k ns
-Vclk clk_source 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
+* 40 MHz clock, first rise at 10 ns, cycle k rises at 10 + 25 k ns
+Vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
 Rclk clk_source clk 1k
 
 * Clear in cycle 0
-Vclr clr_source 0 pwl(0 {vdd} 122n {vdd} 123n 0)
+Vclr clr_source 0 pwl(0 {vdd} 37n {vdd} 38n 0)
 Rclr clr_source clr 1k
 
-* Enable 2 ns after the clock rises: reset cycles 1-8, gap 9-12, signal 13-20
-Ven  en_source 0 pwl(0 0 122n 0 123n {vdd} 922n {vdd} 923n 0 1322n 0 1323n {vdd} 2122n {vdd} 2123n 0)
+* Enable 2 ns after the clock rises: reset cycles 1-64, gap 65-68, signal 69-104
+Ven  en_source 0 pwl(0 0 37n 0 38n {vdd} 1637n {vdd} 1638n 0
++                    1737n 0 1738n {vdd} 2637n {vdd} 2638n 0)
 Ren  en_source en 1k
 
-* Decisions 8 ns after the clock rises
-* reset 1 0 0 1 0 1 0 0 (3), gap 1 1 1 1, signal 1 1 0 1 1 1 0 1 (6), count 3 - 6 = -3
-Vcmp cmp_source 0 pwl(0 0 28n 0 29n {vdd} 228n {vdd} 229n 0 428n 0 429n {vdd} 528n {vdd} 529n 0
-+                     628n 0 629n {vdd} 728n {vdd} 729n 0 928n 0 929n {vdd} 1528n {vdd} 1529n 0
-+                     1628n 0 1629n {vdd} 1928n {vdd} 1929n 0 2028n 0 2029n {vdd})
+* Decisions 3 ns after the clock rises
+* reset: 64 x 1, count 63 to 64 in cycle 64, count_reset = 64
+* gap: 1 1 1 1, not counted; first inversion, count_gap = -65
+* signal: 1 1 0, 16 x 1, 0, 15 x 1, 0 (33 high); -33 to -32 in cycle 103
+* second inversion: count = 64 - 33 = 31
+Vcmp cmp_source 0 pwl(0 0 38n 0 39n {vdd} 1788n {vdd} 1789n 0 1813n 0 1814n {vdd}
++                     2213n {vdd} 2214n 0 2238n 0 2239n {vdd} 2613n {vdd} 2614n 0)
 Rcmp cmp_source cmp 1k
 
 * ----------------------------------------------------------------------------
@@ -49,29 +52,41 @@ Cdacp   dacp   0 20f
 Cdacn   dacn   0 20f
 Cdec    dec    0 5f
 
-* Phase edges take about 0.1 ns: with the default truncation error the
-* steps straddle them and the gaps read up to 0.2 ns long
-.option trtol=1
+* Kit logic rings under the default trapezoidal method and the counter
+* slips (71 for 64 at tt). Gear costs less but let stage 0 toggle with no
+* clock edge at ff, on a clock rise after a long step; trtol=1 counts right.
+* KLU factors faster than the default solver here.
+.option trtol=1 klu
 
 .control
-save v(clk) v(phi1) v(phi1e) v(phi2) v(phi2e) v(strobe) v(vpwr) i(Vdd)
+set num_threads=1
+save v(vpwr) v(phi1) v(phi1e) v(phi2) v(phi2e) v(strobe)
 +    v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
-tran 0.2n 2300n
+* 5 ns step limit between edges
+tran 1n 2647n 0 5n
 
 * Threshold from the supply
 meas tran supply find v(vpwr) at=1n
 let half = supply / 2
 
-* Gaps and widths in cycle 4 (clock rises at 420 ns)
-meas tran phi2_fall  when v(phi2)=half  fall=5
-meas tran phi1_rise  when v(phi1)=half  rise=5
-meas tran phi1_fall  when v(phi1)=half  fall=5
-meas tran phi2_rise  when v(phi2)=half  rise=5
-meas tran phi1e_rise when v(phi1e)=half rise=5
-meas tran phi1e_fall when v(phi1e)=half fall=5
-meas tran phi2e_fall when v(phi2e)=half fall=5
+* Gaps and widths in cycle 4 (clock rises at 110 ns)
+* A missed crossing leaves 1 s and fails the gap rows
+let phi2_fall   = 1
+let phi1_rise   = 1
+let phi1_fall   = 1
+let phi2_rise   = 1
+let phi1e_fall  = 1
+let phi2e_fall  = 1
+let strobe_rise = 1
+let phi2_next   = 1
+meas tran phi2_fall   when v(phi2)=half   fall=5
+meas tran phi1_rise   when v(phi1)=half   rise=5
+meas tran phi1_fall   when v(phi1)=half   fall=5
+meas tran phi2_rise   when v(phi2)=half   rise=5
+meas tran phi1e_fall  when v(phi1e)=half  fall=5
+meas tran phi2e_fall  when v(phi2e)=half  fall=5
 meas tran strobe_rise when v(strobe)=half rise=5
-meas tran phi2_next  when v(phi2)=half  fall=6
+meas tran phi2_next   when v(phi2)=half   fall=6
 
 let gap_2_to_1 = (phi1_rise - phi2_fall) * 1e9
 let gap_1_to_2 = (phi2_rise - phi1_fall) * 1e9
@@ -86,58 +101,43 @@ let phi1e_lead_ns = (phi1_fall - phi1e_fall) * 1e9
 let phi2e_lead_ns = (phi2_fall - phi2e_fall) * 1e9
 let strobe_skew_ns = (strobe_rise - phi1_rise) * 1e9
 
-* Count after the first enable fall (one's complement of the reset count) and at the end
-meas tran g0  find v(d0)  at=1200n
-meas tran g1  find v(d1)  at=1200n
-meas tran g2  find v(d2)  at=1200n
-meas tran g3  find v(d3)  at=1200n
-meas tran g4  find v(d4)  at=1200n
-meas tran g5  find v(d5)  at=1200n
-meas tran g6  find v(d6)  at=1200n
-meas tran g7  find v(d7)  at=1200n
-meas tran g8  find v(d8)  at=1200n
-meas tran g9  find v(d9)  at=1200n
-meas tran g10 find v(d10) at=1200n
-meas tran g11 find v(d11) at=1200n
-let count_gap = (g0 gt half) + 2 * (g1 gt half) + 4 * (g2 gt half) + 8 * (g3 gt half)
-+         + 16 * (g4 gt half) + 32 * (g5 gt half) + 64 * (g6 gt half) + 128 * (g7 gt half)
-+         + 256 * (g8 gt half) + 512 * (g9 gt half) + 1024 * (g10 gt half) - 2048 * (g11 gt half)
-
-meas tran b0  find v(d0)  at=2290n
-meas tran b1  find v(d1)  at=2290n
-meas tran b2  find v(d2)  at=2290n
-meas tran b3  find v(d3)  at=2290n
-meas tran b4  find v(d4)  at=2290n
-meas tran b5  find v(d5)  at=2290n
-meas tran b6  find v(d6)  at=2290n
-meas tran b7  find v(d7)  at=2290n
-meas tran b8  find v(d8)  at=2290n
-meas tran b9  find v(d9)  at=2290n
-meas tran b10 find v(d10) at=2290n
-meas tran b11 find v(d11) at=2290n
-let count = (b0 gt half) + 2 * (b1 gt half) + 4 * (b2 gt half) + 8 * (b3 gt half)
-+         + 16 * (b4 gt half) + 32 * (b5 gt half) + 64 * (b6 gt half) + 128 * (b7 gt half)
-+         + 256 * (b8 gt half) + 512 * (b9 gt half) + 1024 * (b10 gt half) - 2048 * (b11 gt half)
-
-* Distance of the worst bit from the threshold
-let levels = vector(12)
-let levels[0]  = b0
-let levels[1]  = b1
-let levels[2]  = b2
-let levels[3]  = b3
-let levels[4]  = b4
-let levels[5]  = b5
-let levels[6]  = b6
-let levels[7]  = b7
-let levels[8]  = b8
-let levels[9]  = b9
-let levels[10] = b10
-let levels[11] = b11
-let bit_margin_v = vecmin(abs(levels - half))
-
-* Supply power over the conversion
-meas tran supply_current avg i(Vdd) from=120n to=2220n
-let power_uw = -supply_current * supply * 1e6
+* Counts: before the first enable fall, end of the gap, end
+* Bit 11 is the sign; a failed read leaves -1 V and voids all three counts
+let count_reset  = 0
+let count_gap    = 0
+let count        = 0
+let bit_margin_v = supply
+let failed_reads = 0
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11
+  let weight = 2^$n
+  if $n = 11
+    let weight = -2048
+  end
+  let r1 = -1
+  let r2 = -1
+  let r3 = -1
+  meas tran r1 find v(d$n) at=1637n
+  meas tran r2 find v(d$n) at=1736n
+  meas tran r3 find v(d$n) at=2646n
+  let count_reset  = count_reset + weight * (r1 gt half)
+  let count_gap    = count_gap   + weight * (r2 gt half)
+  let count        = count       + weight * (r3 gt half)
+  let failed_reads = failed_reads + (r1 lt -0.5) + (r2 lt -0.5) + (r3 lt -0.5)
+  let reads    = vector(3)
+  let reads[0] = r1
+  let reads[1] = r2
+  let reads[2] = r3
+  let nearest  = vecmin(abs(reads - half))
+  if nearest < bit_margin_v
+    let bit_margin_v = nearest
+  end
+end
+if failed_reads > 0
+  let count_reset  = 4096
+  let count_gap    = 4096
+  let count        = 4096
+  let bit_margin_v = 0
+end
 
 echo "gap_ns = $&gap_ns"
 echo "gap_max_ns = $&gap_max_ns"
@@ -148,10 +148,11 @@ echo "phi2_ns = $&phi2_ns"
 echo "phi1e_lead_ns = $&phi1e_lead_ns"
 echo "phi2e_lead_ns = $&phi2e_lead_ns"
 echo "strobe_skew_ns = $&strobe_skew_ns"
+echo "count_reset = $&count_reset"
 echo "count_gap = $&count_gap"
 echo "count = $&count"
 echo "bit_margin_v = $&bit_margin_v"
-echo "power_uw = $&power_uw"
+rusage
 .endc
 
 .end

@@ -6,13 +6,13 @@ ourcolsd design review findings
 .. design_review.rst  --  findings against the plan, and their cover
 .. ---------------------------------------------------------------------------
 
-1 Findings
-==========
+1 Findings on the plan
+======================
 
-The plan was reviewed by people who had no part in it, working concrete
-cases at the limits. The table below keeps each fault that was shown, its
-severity, the fix now in the design, and the test or run that covers it.
-Results are kept in section 2.
+The plan, and later the first channel, were reviewed against the
+specification by working concrete cases at the limits. The tables below
+keep each fault that was shown, its severity, the fix now in the design,
+and the test or run that covers it. Results are kept in section 3.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,106 @@ Results are kept in section 2.
      - conversion bench. Control waveforms from the sequencer RTL wait for
        the sequencer (listed as open).
 
-2 Results
+2 Findings on the first channel
+===============================
+
+The first channel was read against the specification and the plan, with
+new runs of the conversion, noise and counter at tt. The table below keeps
+its findings (R11 to R17) and those on the changed plan (R18 to R22).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The transistor counter miscounted through the simulator: settled
+       logic nets rang under trapezoidal integration, and a 0.5 ns step
+       limit did not cure it (zero input -64 at tt, double toggles at ff
+       sample 1).
+     - serious
+     - Every deck that holds kit logic integrates by gear (or
+       ``trtol=1``). The conversion bench prints the counter's error
+       against the applied decisions.
+     - row ``counter_error`` (conversion, every corner and sample);
+       ``logic_check`` with long carries at every corner and sample;
+       ``power`` row ``power_counter``; the all-transistor conversion at
+       ff sample 1 (``make conversion-transistors``).
+   * - R12
+     - A 64+64 conversion cost 369 s of one core against 150 s; CI took
+       3400 s of its 7200 s.
+     - serious
+     - The conversion bench replays the synthesised counter netlist in
+       Icarus on the run's count, enable and clear lines; gear with
+       ``chgtol=1e-13``; the transistor counter is held elsewhere.
+     - ``cpu_s_per_conversion`` of every conversion run; ``.ci/run``
+       prints its CPU total.
+   * - R13
+     - The hold load kicks OUT just before the strobe, so OUT walks to
+       0.405 V (ff) and 1.128 V (ss).
+     - serious
+     - Decisions on a settled OUT (open).
+     - rows ``out_min`` and ``out_max``.
+   * - R14
+     - Noise 85 uV at tt, 74 at ss, 91 at ff against 60; the phi2 term
+       read the voltage across Cf instead of the top-plate charge.
+     - serious
+     - Estimate by the frozen charge, then capacitor scale and OTA current
+       (open).
+     - ``noise`` row at every corner.
+   * - R15
+     - Settling 56.8 ns at ss with a 10 ns tail on VG.
+     - moderate
+     - Booster faster than beta fu, bias lines bypassed (open).
+     - ``settling`` row.
+   * - R16
+     - The flip leaves 3.5 to 7.3% of a Vr against the design's 5%.
+     - moderate
+     - Plate parasitics and switch charge balanced (open).
+     - row ``flip_error``.
+   * - R17
+     - Documents named people, an offset from a count with a lost bit,
+       and the step limit as a cure.
+     - minor
+     - Wording names no people; the offset is printed only where the
+       counter check passes; notes 1.3 and 3.5 corrected.
+     - read with each change of the documents.
+   * - R18
+     - The CPU caps summed to 240 CPU-minutes against 200.
+     - serious
+     - Caps re-derived: 100 s a conversion, 160 CPU-minutes aimed.
+     - ``.ci/run`` prints its CPU total.
+   * - R19
+     - ``logic_check`` with long carries at 10 MHz would cost about 100
+       CPU-minutes over its runs.
+     - serious
+     - Long-carry pattern at a 40 MHz clock; no counter in the settling
+       deck.
+     - the CPU of each ``logic_check`` run.
+   * - R20
+     - Power at the capacitor scale that noise needs was never computed.
+     - moderate
+     - Power budget redone from measured figures (open).
+     - ``power`` row; ``noise`` row.
+   * - R21
+     - Flicker noise reaches the count through the CDS transfer more
+       strongly than 2/N weighs it.
+     - moderate
+     - Flicker part weighted by the transfer (open).
+     - ``noise`` bench.
+   * - R22
+     - Nothing in CI showed the integration setting on the transistor
+       counter inside the channel.
+     - moderate
+     - The ``power`` bench runs every block and all the logic as
+       transistors and prints the counter's error.
+     - row ``power_counter``; the recorded all-transistor run.
+
+3 Results
 =========
 
 The results below are from the sign-off run inside ``.ci/run`` on a clean

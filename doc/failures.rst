@@ -28,11 +28,11 @@ unless a note names the sign-off run inside ``.ci/run``.
 
 1.3 Ripple counter miscounted in the conversion deck
    With looser ``abstol``, ``vntol`` and ``chgtol``, or with time steps up
-   to 5 ns or 1 ns, a flop's clock edge and the fall of the stage before it
-   landed in one time step and the flop did not toggle (one bit lost in a
-   few hundred cycles; at 0.5 ns and 0.1 ns steps the same cycles counted
-   right). Fix: default tolerances and a 0.5 ns step limit in the
-   conversion deck.
+   to 5 ns or 1 ns, the transistor counter lost a bit in a few hundred
+   cycles. The first cut held the step to 0.5 ns, which cured the cycles
+   that were rerun but not the conversion (note 3.5). The cause is
+   trapezoidal ringing on settled logic nets, and the step limit is no
+   cure (note 3.6).
 
 1.4 Settling figures computed from deck measures
    ``.meas`` results of the deck are not vectors of the ``.control``
@@ -53,6 +53,27 @@ unless a note names the sign-off run inside ``.ci/run``.
 1.7 Comparison signs in ``.control``
    ``<`` and ``>`` in ``let`` and ``if`` are taken as redirection, so
    ``let bit = a > b`` wrote a file. Fix: ``lt`` and ``gt``.
+
+1.8 Conversion over its CPU budget
+   With the transistor counter, trapezoidal integration and a 0.5 ns step
+   limit a 64+64 conversion cost 369 s of one core against 100 s, and the
+   twelve counter stages were 61% of it. Fix: the conversion deck keeps
+   the count gate, decision latch, DAC select, phases and every analog
+   block as transistors and replays the synthesised counter netlist in
+   Icarus on the run's count, enable and clear lines (note 1.9); it
+   integrates by gear with ``chgtol=1e-13`` and a 5 ns step limit. The
+   transistor counter is held by ``logic_check`` and by the ``power``
+   bench.
+
+1.9 XSPICE bridges doubled the time points
+   The counter first ran under ``d_cosim`` behind an ``adc_bridge``. Any
+   event-driven instance in the deck changes ngspice's step control: on
+   8+8 cycles at tt one ``adc_bridge`` on a static supply node took the
+   run from 4749 to 11799 accepted points and 1605 to 4769 rejected
+   ones, the same as the whole co-simulation. Fix: the counter feeds
+   nothing back into the analog part, so the post step replays its
+   gate-level netlist on the recorded lines after the run, with the pin
+   loads of the stages left on those lines.
 
 2 Circuits
 ==========
@@ -136,9 +157,47 @@ unless a note names the sign-off run inside ``.ci/run``.
    lost bit 6 in its first conversion (count -64 against an ideal of 0),
    and one ff mismatch sample counted two for every pulse, stage 0
    toggling twice, although the Icarus benches and the 8+8-cycle
-   ``logic_check`` deck count right at every corner. Cause not found yet.
-   The suspects are a race inside the toggle stage (D is ~Q through one
-   inverter, the clock comes from an o21ai_0) and the time step, since
-   steps of 5 ns and 1 ns showed the same symptom and finer steps cured the
-   cases that were rerun. Not fixed: the next step is a failing case at
-   0.1 ns, then a stronger stage clock and a slower feedback.
+   ``logic_check`` deck counted right at every corner. The first cut
+   blamed a race in the toggle stage or the time step; both were wrong
+   (note 3.6).
+
+3.6 Counter slips are trapezoidal ringing
+   Settled logic nets changed sign from one time point to the next on
+   nearly every step, by up to 45 mV, the mark of trapezoidal ringing. In
+   the tt case bits 6 to 11 cleared inside one accepted step of 328 ps
+   while stage 6's clock was falling and stage 7's had not risen; in the
+   ff case stage 0 toggled back 47 ns after each toggle with clock, D and
+   reset static, when the step fell from 500 to 50 ps at the next CLK
+   edge. The same stretches counted right at 0.1 ns steps or under
+   ``trtol=1``. Fix: every deck that holds kit logic integrates by gear
+   (or ``trtol=1``), the conversion bench prints the counter's error
+   against the applied decisions, and the transistor counter is held by
+   ``logic_check`` and ``power``.
+
+3.7 Gear alone lets a toggle flop slip
+   Under ``method=gear`` at default tolerances the transistor counter still
+   slipped at ff: in ``logic_check`` stage 0 toggled with its clock high on
+   the CLK rise that followed a 2.3 ns step (65 for 64); in the
+   all-transistor 64+64 conversion at ff sample 1 stage 0 toggled back
+   about 47 ns after each 1-to-0 toggle, at the next clock edge (reset
+   counts 72, 75, 89, 75, 75 against 58, 58, 59, 58, 58 applied decisions,
+   final error 30). The same case at 16+16 cycles missed by 5 under gear
+   and counted right under gear with ``trtol=1`` or with a 0.1 ns step.
+   Fix: ``trtol=1`` in every deck that holds the transistor counter
+   (``logic_check``, ``power``).
+
+3.8 Trapezoidal miscount in the long-carry bench
+   With the default trapezoidal rule the 40 MHz long-carry pattern of
+   ``logic_check`` read 71 for 64 at tt with a 5 ns step limit and 51 with
+   a 2 ns limit. Fix: ``trtol=1``, which counted 64, -65 and 31 at tt, ss
+   and ff and in three mismatch samples at each.
+
+3.9 A loose charge tolerance lets a toggle flop slip
+   Gear with ``chgtol=1e-13``, which the conversion deck first used for
+   speed, made the transistor counter of the ``power`` bench miss by 1 at
+   tt, 3 at ss and 1 at ff; at ff the count before the first inversion
+   was off by 19, and equal slips in the two phases hid most of it in the
+   final count. Fix: the default charge tolerance wherever the transistor
+   counter runs; the ``power`` bench also holds the count before the first
+   inversion to the reset phase's decisions.
+

@@ -11,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ourcolsd.conversion import BITS, TRACES  # noqa: E402
-from ourcolsd.ideal import twos_complement  # noqa: E402
+from ourcolsd.conversion import TRACES  # noqa: E402
+from ourcolsd.counter import count_at, read_counts  # noqa: E402
 from ourcolsd.wave import read_log_values, read_wrdata  # noqa: E402
 
 
@@ -25,14 +25,15 @@ def main(folder, output, index=3):
     cycles = list(range(length))
     residue = [traces["out"].at(start + c * period - 5e-9 if c else start) - traces["vg"].at(start + c * period - 5e-9 if c else start)
                for c in cycles]
-    counts = [twos_complement([int(traces[f"d{b}"].at(start + (c + 0.3) * period) > settings["vdd_v"] / 2) for b in range(BITS)])
-              for c in cycles]
+    events = len((folder / "counter_events.txt").read_text().splitlines())
+    changes = read_counts(folder / "counter_counts.txt", events)
+    counts = [count_at(changes, start + (c + 0.3) * period) for c in cycles]
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     upper.step(cycles, [1e3 * v for v in residue], where="post", color="tab:blue")
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("OUT - VG (mV)")
-    upper.set_title(f"Conversion {index}, {settings['fclk_hz'] / 1e6:g} MHz, schematic")
+    upper.set_title(f"Conversion {index}, {settings['fclk_hz'] / 1e6:g} MHz, schematic, counter replayed")
     lower.step(cycles, counts, where="post", color="tab:red")
     lower.set_ylabel("D")
     lower.set_xlabel("cycle (start of phi1)")

@@ -7,21 +7,24 @@ import os
 import sys
 from pathlib import Path
 
-from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, twos_complement, worst_error
+from .counter import REPLAY, applied_decisions, count_at, decision_checks, line_events, replay
+from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, worst_error
 from .wave import BadInput, analysis_seconds, read_log_values, read_wrdata
 
-BITS = 12
 INPUTS = 5
 GAP = 4
-TRACES = ["out", "vg", "colrep"] + [f"d{bit}" for bit in range(BITS)]
+TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq"]
 SETTINGS = ["fclk_hz", "n_cycles", "t_warm", "n_period", "vdd_v"]
 SAMPLE_EARLY = 5e-9
+COMPARATOR_SETTLE = 10e-9
+WINDOW_MARGIN = 1e-9
 
 
 @dataclasses.dataclass
 class Result:
     count: int
     ideal: int
+    applied: int
     level_reset: float
     level_signal: float
     residue_before_flip: float
@@ -31,7 +34,7 @@ class Result:
     out_greatest: float
 
 
-def measure(folder):
+def measure(folder, program=REPLAY):
     folder = Path(folder)
     settings = read_log_values(folder / "run.log", SETTINGS)
     traces = read_wrdata(folder / "conversion.dat", TRACES)
@@ -39,6 +42,7 @@ def measure(folder):
     length, warm, vdd = int(round(settings["n_period"])), settings["t_warm"], settings["vdd_v"]
     if length != 2 * cycles + GAP + 3:
         raise BadInput(f"a conversion of {length} cycles does not fit N = {cycles}")
+    changes = replay(line_events(traces, vdd / 2), folder, program)
 
     def residue(when):
         return traces["out"].at(when) - traces["vg"].at(when)
@@ -50,20 +54,27 @@ def measure(folder):
         def cycle(number):
             return start + number * period
 
-        bits = [int(traces[f"d{bit}"].at(cycle(2 * cycles + 6) + 0.4 * period) > vdd / 2) for bit in range(BITS)]
+        count = count_at(changes, cycle(2 * cycles + 6) + 0.4 * period)
+        middle_phi2 = [cycle(number) + 0.75 * period for number in range(2 * cycles + GAP + 3)]
+        applied = applied_decisions(traces["dec"], traces["en"], middle_phi2[:cycles + GAP],
+                                    middle_phi2[cycles + GAP:], vdd / 2)
         level_reset = traces["colrep"].at(cycle(cycles))
         level_signal = traces["colrep"].at(cycle(2 * cycles + 4))
         enabled = [*range(3, cycles + 3), *range(cycles + 7, 2 * cycles + 7)]
         outs = [traces["out"].at(cycle(number) - SAMPLE_EARLY) for number in enabled]
         ideal = ideal_count(level_reset - VREFN, level_signal - VREFN, cycles)
         results.append(Result(
-            twos_complement(bits), ideal.count, level_reset, level_signal,
+            count, ideal.count, applied, level_reset, level_signal,
             residue(cycle(cycles + 2) - SAMPLE_EARLY), residue(cycle(cycles + 3) - SAMPLE_EARLY),
             residue(cycle(2 * cycles + 6) - SAMPLE_EARLY), min(outs), max(outs)))
-    return settings, cycles, results, analysis_seconds(folder / "run.log")
+    slips = decision_checks(traces["dec"], traces["phi2e"], traces["clearb"], traces["cmpq"], traces["strobe"],
+                            vdd / 2, COMPARATOR_SETTLE, WINDOW_MARGIN)
+    if slips[2] < INPUTS * 2 * cycles:
+        raise BadInput(f"only {slips[2]} decisions could be compared with the comparator's")
+    return settings, cycles, results, slips, analysis_seconds(folder / "run.log")
 
 
-def figures(cycles, results):
+def figures(cycles, results, slips):
     """The bench's figures, in order."""
     zero = [result for result in results if abs(result.level_reset - result.level_signal) < 1e-3]
     if not zero:
@@ -71,7 +82,10 @@ def figures(cycles, results):
     step = GAIN * VR
     found = {
         "error_counts": worst_error([r.count for r in results], [r.ideal for r in results]),
-        "offset_uv": 1e6 * offset_volts(zero[0].count, zero[0].residue_final, cycles),
+        "counter_error": worst_error([r.count for r in results], [r.applied for r in results]),
+        "decision_slips": slips[0],
+        "wrong_decisions": slips[1],
+        "decisions_compared": slips[2],
         "flip_error_pct": max(100 * abs(r.residue_after_flip + r.residue_before_flip) / step for r in results),
         "flip_largest_residue": max(abs(r.residue_before_flip) / step for r in results),
         "out_min_v": min(r.out_least for r in results),
@@ -79,9 +93,14 @@ def figures(cycles, results):
         "col_min_v": min(min(r.level_reset, r.level_signal) for r in results),
         "col_max_v": max(max(r.level_reset, r.level_signal) for r in results),
     }
+    # A count that differs from the applied decisions is a counter slip,
+    # which says nothing of the offset
+    if zero[0].count == zero[0].applied:
+        found["offset_uv"] = 1e6 * offset_volts(zero[0].count, zero[0].residue_final, cycles)
     for number, result in enumerate(results, 1):
         found[f"count_{number}"] = result.count
         found[f"ideal_{number}"] = result.ideal
+        found[f"applied_{number}"] = result.applied
         found[f"residue_{number}_before_flip_v"] = result.residue_before_flip
         found[f"residue_{number}_after_flip_v"] = result.residue_after_flip
     return found
@@ -94,8 +113,8 @@ def main(argv=None):
         print("conversion: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        settings, cycles, results, seconds = measure(folder)
-        found = figures(cycles, results)
+        settings, cycles, results, slips, seconds = measure(folder)
+        found = figures(cycles, results, slips)
     except BadInput as error:
         print(f"conversion: {error}", file=sys.stderr)
         return 1

@@ -50,12 +50,16 @@ def read_wrdata(path, names):
             column.append(float(word))
     if not columns[0]:
         raise BadInput(f"{path} holds no data")
+    # wrdata prints nine digits, so points closer than that share a time;
+    # the later of them is kept, and a time that falls is still an error
+    keep = [row for row in range(len(columns[0]))
+            if row + 1 == len(columns[0]) or columns[0][row + 1] != columns[0][row]]
     traces = {}
     for index, name in enumerate(names):
         time, values = columns[2 * index], columns[2 * index + 1]
         if time != columns[0]:
             raise BadInput(f"{path}: {name} is on another time axis")
-        traces[name] = Trace(time, values)
+        traces[name] = Trace([time[row] for row in keep], [values[row] for row in keep])
     return traces
 
 

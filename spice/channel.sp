@@ -7,7 +7,8 @@
 .include ota.sp
 .include bias.sp
 .include comparator.sp
-.include ../build/logic/column_logic.sp
+.include ../build/logic/column_front.sp
+.include ../build/logic/column_counter.sp
 .include ../build/logic/phase_gen.sp
 
 * ============================================================================
@@ -42,20 +43,21 @@ CWIBC  IBCMP  VSS 10f
 .ends channel_analog
 
 * ============================================================================
-* Channel
+* Channel core: analog, phases and front logic
 * ============================================================================
 
 * UP is carried on the sequencer bus for the array and the model; the
 * column counter takes its direction from the inversion at each EN fall.
+* The counter sits outside the core, so a bench can run it as transistors
+* or as its gate-level netlist; CLEARB and COUNTB are the lines it loads.
 
-.subckt channel VDDA VDDD VSS COL VREFP VREFN VCM CLK CLR RST UP EN FLIP
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 DEC
+.subckt channel_core VDDA VDDD VSS COL VREFP VREFN VCM CLK CLR RST UP EN FLIP
++ DEC CLEARB COUNTB
 
 XAN   VDDA VDDD VSS COL VREFP VREFN VCM VG VG OUT
 +     PHI1 PHI1E PHI2 PHI2E STROBE EN DACP DACN RST FLIP CMPQ CMPQB channel_analog
 XPG   VDDD VSS CLK PHI1 PHI1E PHI2 PHI2E STROBE phase_gen
-XLOG  VDDD VSS CLR EN CMPQ PHI1 PHI2 DEC DACP DACN
-+     D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 column_logic
+XFR   VDDD VSS CLR EN CMPQ PHI1 PHI2 DEC DACP DACN CLEARB COUNTB column_front
 
 * phase lines across the column
 CWPH1  PHI1   VSS 20f
@@ -63,5 +65,19 @@ CWPH2  PHI2   VSS 20f
 CWPH1E PHI1E  VSS 10f
 CWPH2E PHI2E  VSS 10f
 CWSTR  STROBE VSS 10f
+
+.ends channel_core
+
+* ============================================================================
+* Channel
+* ============================================================================
+
+.subckt channel VDDA VDDD VSS COL VREFP VREFN VCM CLK CLR RST UP EN FLIP
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 DEC
+
+XCORE VDDA VDDD VSS COL VREFP VREFN VCM CLK CLR RST UP EN FLIP
++     DEC CLEARB COUNTB channel_core
+XCNT  VDDD VSS CLEARB EN COUNTB
++     D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 column_counter
 
 .ends channel

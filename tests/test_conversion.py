@@ -15,8 +15,15 @@ STEP = 5e-9
 LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.055, 0.65), (1.05, 0.45), (1.05, 0.25)]
 
 
-def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0):
-    """A run folder as the deck leaves it, with chosen counts and residues."""
+def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0, slip=None,
+             dec_glitch=None, cmp_glitch=None):
+    """A run folder as the deck leaves it, with chosen counts and residues.
+
+    Each count is made of DEC high in its first enabled cycles; slip names a
+    conversion whose count line misses its first pulse while DEC is high.
+    The comparator decides 5% of a cycle after its start and DEC follows at
+    10%, inside phi1; a glitch is a 10 ns pulse at the given time.
+    """
     counts = counts or [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
     (folder / "run.log").write_text(
         f"fclk_hz = {1 / PERIOD:.6e}\nn_cycles = {CYCLES}\nt_warm = {WARM:.6e}\n"
@@ -27,14 +34,29 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
         time = step * STEP
         index = min(max(int((time - WARM) // (LENGTH * PERIOD)), 0), 4)
         cycle = (time - WARM - index * LENGTH * PERIOD) / PERIOD
+        number, phi2 = int(cycle // 1), cycle % 1 >= 0.5
+        latched, compared = int((cycle - 0.1) // 1), int((cycle - 0.05) // 1)
         reset, signal = LEVELS[index]
         level = reset if cycle < CYCLES + 2.5 else signal
         v = residue if cycle < CYCLES + 2.5 else (-residue if flip else residue)
         v = final if cycle > 2 * CYCLES + 5 else v
         out = 0.7 + v + out_swing * (1 if int(cycle) % 2 else -1)
-        value = counts[index] & 0xFFF
-        bits = [1.8 * ((value >> bit) & 1) for bit in range(12)]
-        columns = [out, 0.7, level, *bits]
+        clear = time < WARM or cycle < 1.02 or cycle >= LENGTH - 0.25
+        en = 2.02 <= cycle < CYCLES + 2.02 or CYCLES + 6.02 <= cycle < 2 * CYCLES + 6.02
+
+        def decision(number):
+            reset_cycle, signal_cycle = number - 2, number - CYCLES - 6
+            high = 0 <= reset_cycle < max(counts[index], 0) or 0 <= signal_cycle < max(-counts[index], 0)
+            return high and time >= WARM
+
+        dec, cmp = decision(latched), decision(compared)
+        pulse = phi2 and en and dec and not (slip == index and number in (2, CYCLES + 6))
+        dec = dec != (dec_glitch is not None and 0 <= time - dec_glitch < 10e-9)
+        cmp = cmp != (cmp_glitch is not None and 0 <= time - cmp_glitch < 10e-9)
+        phi2e = 0.52 <= cycle % 1 < 0.98
+        strobe = 0.02 <= cycle % 1 < 0.3
+        columns = [out, 0.7, level, 1.8 * dec, 1.8 * en, 1.8 * (not pulse), 1.8 * (not clear),
+                   1.8 * phi2e, 1.8 * strobe, 1.8 * cmp]
         rows.append(" ".join(f"{time:.9e} {column:.9e}" for column in columns))
     (folder / "conversion.dat").write_text("\n".join(rows) + "\n")
 
@@ -50,6 +72,24 @@ def test_ideal_run_reads_zero_error(tmp_path, capsys):
     assert float(printed["out_max_v"]) == pytest.approx(0.8, abs=1e-6)
     assert float(printed["out_min_v"]) == pytest.approx(0.6, abs=1e-6)
     assert float(printed["cpu_s_per_conversion"]) == pytest.approx(10)
+    assert printed["counter_error"] == "0"
+    assert printed["decision_slips"] == "0"
+    assert printed["wrong_decisions"] == "0"
+    assert int(printed["decisions_compared"]) >= 5 * 2 * CYCLES
+    assert [int(printed[f"count_{n}"]) for n in range(1, 6)] == [int(printed[f"ideal_{n}"]) for n in range(1, 6)]
+
+
+@pytest.mark.parametrize("slip", [0, 3])
+def test_counter_slip_shows(tmp_path, capsys, slip):
+    counts = [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
+    counts[0] = 2
+    make_run(tmp_path, counts, slip=slip)
+    assert conversion.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["counter_error"] == "1"
+    assert int(printed[f"applied_{slip + 1}"]) - int(printed[f"count_{slip + 1}"]) == 1
+    # an offset from a count that slipped is not printed
+    assert ("offset_uv" in printed) == (slip != 0)
 
 
 @pytest.mark.parametrize("wrong", [0, 4])
@@ -97,3 +137,13 @@ def test_log_without_settings_fails(tmp_path):
     make_run(tmp_path)
     (tmp_path / "run.log").write_text("nothing here\n")
     assert conversion.main([str(tmp_path)]) == 1
+
+
+def test_decision_faults_show(tmp_path, capsys):
+    # DEC flips across the middle of the phi2 of cycle 10; the comparator
+    # flips across its settled sample in cycle 20, inside phi1
+    make_run(tmp_path, dec_glitch=WARM + 10.7 * PERIOD, cmp_glitch=WARM + 20.08 * PERIOD)
+    assert conversion.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["decision_slips"] == "2"
+    assert printed["wrong_decisions"] == "2"

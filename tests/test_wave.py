@@ -52,3 +52,14 @@ def test_log_values(tmp_path):
         read_log_values(path, ["other"])
     with pytest.raises(BadInput):
         analysis_seconds(tmp_path / "none.log")
+
+
+def test_wrdata_equal_times_keep_the_later(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text(" 0 1\n 1e-9 2\n 1e-9 2.5\n 2e-9 3\n")
+    trace = read_wrdata(path, ["a"])["a"]
+    assert trace.time == [0.0, 1e-9, 2e-9]
+    assert trace.at(1e-9) == pytest.approx(2.5)
+    path.write_text(" 0 1\n 2e-9 2\n 1e-9 3\n")
+    with pytest.raises(BadInput):
+        read_wrdata(path, ["a"])
