@@ -101,6 +101,7 @@ $(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
 # ----------------------------------------------------------------------------
 
 test: logic replay tb
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------

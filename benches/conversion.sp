@@ -31,16 +31,15 @@ CLCLR clearb 0 43f
 .nodeset v(fdrep)=1.6
 
 * Kit logic rings under the trapezoidal rule (settled nets change sign at
-* every step), so the deck integrates by gear. Most time points went to
-* the charge tolerance of the logic's small internal nodes: chgtol 0.1 pC
-* takes 2.4 times fewer, and moved OUT at the end of phi2 by no more than
-* the default did against reltol 1e-4 with a 0.2 ns step (2.2 against
-* 2.0 mV, 8+8 cycles at tt); at 0.3 pC decisions changed. Under gear,
-* at this tolerance and at the default one, a latch can flip in the step
-* at a CLK edge (design failures, note 3.10), so the post step holds DEC
-* still while the top plates reach VG and equal to the comparator's
-* decision, besides the count.
-.option klu method=gear chgtol=1e-13
+* every step), so the deck integrates by gear at default tolerances. A
+* looser charge tolerance was 2.4 times faster but let the decision latch
+* and the comparator latch flip inside a time step at ff, so DEC in phi2
+* differed from the comparator's decision 29 times in one run; gear with
+* trtol 1 removed every such flip and gave the same counts as this
+* setting at twice its time (design failures, note 3.10). The post step
+* holds DEC still while the top plates reach VG, and equal to the
+* comparator's decision, besides the count.
+.option klu method=gear
 .save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
 +     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq)
 .tran 5n {twarm+5*period*tcyc} 0 5n

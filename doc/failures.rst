@@ -57,13 +57,15 @@ unless a note names the sign-off run inside ``.ci/run``.
 1.8 Conversion over its CPU budget
    With the transistor counter, trapezoidal integration and a 0.5 ns step
    limit a 64+64 conversion cost 369 s of one core against 100 s, and the
-   twelve counter stages were 61% of it. Fix: the conversion deck keeps
-   the count gate, decision latch, DAC select, phases and every analog
-   block as transistors and replays the synthesised counter netlist in
-   Icarus on the run's count, enable and clear lines (note 1.9); it
-   integrates by gear with ``chgtol=1e-13`` and a 5 ns step limit. The
-   transistor counter is held by ``logic_check`` and by the ``power``
-   bench.
+   twelve counter stages were 61% of it. Fix, in part: the conversion deck
+   keeps the count gate, decision latch, DAC select, phases and every
+   analog block as transistors and replays the synthesised counter netlist
+   in Icarus on the run's count, enable and clear lines (note 1.9), under
+   gear with a 5 ns step limit. The transistor counter is held by
+   ``logic_check`` and by the ``power`` bench. A conversion still costs
+   about 125 to 145 s with five to eleven runs sharing the machine; the
+   faster charge tolerance that brought it to 55 to 100 s is unsound
+   (note 3.10).
 
 1.9 XSPICE bridges doubled the time points
    The counter first ran under ``d_cosim`` behind an ``adc_bridge``. Any
@@ -200,4 +202,22 @@ unless a note names the sign-off run inside ``.ci/run``.
    final count. Fix: the default charge tolerance wherever the transistor
    counter runs; the ``power`` bench also holds the count before the first
    inversion to the reset phase's decisions.
+
+3.10 Latches flip inside a time step at ff
+   The conversion bench first ran gear with ``chgtol=1e-13``, 2.4 times
+   faster than the default charge tolerance, with OUT at the end of phi2
+   as close to a reltol 1e-4, 0.2 ns reference as the default (2.2 against
+   2.0 mV over 8+8 cycles at tt). Checks of the stored decision then
+   showed, at ff sample 1 (five inputs, 660 decisions): the comparator's
+   SR latch flipping at the strobe's fall 29 times, so DEC in phi2
+   differed from the comparator's decision 29 times, and DEC moving while
+   phi2e was high 13 times, each inside one step with every input of the
+   latch still. The counts stayed within a count of ideal, since the loop
+   and the counter follow DEC. The same case under default gear gave 3 DEC
+   moves while phi2e was high and no wrong decision; gear with
+   ``trtol=1`` gave none of either and the same five counts (0, 14, 28,
+   42, 56) at 272 s a conversion against 125 s; a looser reltol (2e-3)
+   gave 42 moves and saved no time. Fix: default gear in the conversion
+   deck, rows ``decision_slips`` and ``wrong_decisions`` at every corner
+   and sample; the remaining flips of default gear are open.
 

@@ -95,16 +95,17 @@ def decision_checks(dec, phi2e, clearb, cmpq, strobe, threshold, settle, margin)
     """Slips of the decision latch and decisions that differ from the comparator's.
 
     A slip is an edge of DEC while PHI2E is high, or within margin of it,
-    when the top plates carry charge to VG. A wrong decision is a DEC in
+    when the top plates carry charge to VG, other than a clear. A wrong decision is a DEC in
     the middle of the next PHI2E that differs from the comparator output
     settle seconds after a STROBE rise; cycles under clear are left out.
     Returns (slips, wrong decisions, decisions compared).
     """
-    def near_high(trace, time):
+    def near(trace, time, high):
         times = [max(trace.time[0], time - margin), time, min(trace.time[-1], time + margin)]
-        return any(trace.at(moment) > threshold for moment in times)
+        return any((trace.at(moment) > threshold) == high for moment in times)
 
-    slips = sum(1 for time, _ in crossings(dec, threshold) if near_high(phi2e, time))
+    slips = sum(1 for time, _ in crossings(dec, threshold)
+                if near(phi2e, time, True) and not near(clearb, time, False))
     rises = [time for time, level in crossings(strobe, threshold) if level]
     edges = crossings(phi2e, threshold)
     wrong = compared = 0

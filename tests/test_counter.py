@@ -102,6 +102,7 @@ def test_decision_checks_known_answer():
     assert decision_checks(stuck, phi2e, clearb, cmpq, strobe, 0.9, 10 * NS, 1 * NS)[1] == 1
     low = Trace(time, [0.0] * 301)
     assert decision_checks(low, phi2e, clearb, cmpq, strobe, 0.9, 10 * NS, 1 * NS)[1] == 2
-    # cycles under clear are not compared
+    # cycles under clear are not compared, and a clear is no slip
     cleared = Trace(time, [0.0] * 301)
     assert decision_checks(stuck, phi2e, cleared, cmpq, strobe, 0.9, 10 * NS, 1 * NS)[2] == 0
+    assert decision_checks(slipped, phi2e, cleared, cmpq, strobe, 0.9, 10 * NS, 1 * NS)[0] == 0
