@@ -1,31 +1,35 @@
 * ----------------------------------------------------------------------------
-* logic_check.sp  --  phases and transistor counter, long carries
+* logic_check.sp  --  transistor column logic, long carries
 * ----------------------------------------------------------------------------
 
-.include ../build/logic/phase_gen.sp
 .include ../build/logic/column_logic.sp
 
 * Supply
 Vdd  vpwr 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Stimulus, 1 ns edges through 1 kOhm
+* Stimulus
 * ----------------------------------------------------------------------------
 
-* 40 MHz clock, first rise at 10 ns, cycle k rises at 10 + 25 k ns
-Vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
-Rclk clk_source clk 1k
+* 40 MHz phases placed as the phase generator places them at tt (phases
+* bench): cycle k starts at 10 + 25 k ns, phi1 from 3.4 to 14.7 ns, phi2
+* from 16.2 to 27 ns, 0.2 ns edges through 100 Ohm. Left out here, the
+* generator's delay chains no longer set the time step.
+Vphi1 phi1_source 0 pulse(0 {vdd} 13.4n 0.2n 0.2n 11.1n 25n)
+Rphi1 phi1_source phi1 100
+Vphi2 phi2_source 0 pulse(0 {vdd} 26.2n 0.2n 0.2n 10.6n 25n)
+Rphi2 phi2_source phi2 100
 
 * Clear in cycle 0
 Vclr clr_source 0 pwl(0 {vdd} 37n {vdd} 38n 0)
 Rclr clr_source clr 1k
 
-* Enable 2 ns after the clock rises: reset cycles 1-64, gap 65-68, signal 69-104
+* Enable 2 ns after the cycle starts: reset cycles 1-64, gap 65-68, signal 69-104
 Ven  en_source 0 pwl(0 0 37n 0 38n {vdd} 1637n {vdd} 1638n 0
 +                    1737n 0 1738n {vdd} 2637n {vdd} 2638n 0)
 Ren  en_source en 1k
 
-* Decisions 3 ns after the clock rises
+* Decisions 3 ns after the cycle starts, inside phi1
 * reset: 64 x 1, count 63 to 64 in cycle 64, count_reset = 64
 * gap: 1 1 1 1, not counted; first inversion, count_gap = -65
 * signal: 1 1 0, 16 x 1, 0, 15 x 1, 0 (33 high); -33 to -32 in cycle 103
@@ -38,16 +42,12 @@ Rcmp cmp_source cmp 1k
 * Blocks and loads
 * ----------------------------------------------------------------------------
 
-Xphases vpwr 0 clk phi1 phi1e phi2 phi2e strobe phase_gen
 Xlogic  vpwr 0 clr en cmp phi1 phi2 dec dacp dacn
 +       d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 column_logic
 
-* switch gates on each phase, comparator latch on the strobe
+* switch gates on each phase, DAC select and decision loads
 Cphi1   phi1   0 50f
-Cphi1e  phi1e  0 50f
 Cphi2   phi2   0 50f
-Cphi2e  phi2e  0 50f
-Cstrobe strobe 0 20f
 Cdacp   dacp   0 20f
 Cdacn   dacn   0 20f
 Cdec    dec    0 5f
@@ -60,7 +60,7 @@ Cdec    dec    0 5f
 
 .control
 set num_threads=1
-save v(vpwr) v(phi1) v(phi1e) v(phi2) v(phi2e) v(strobe)
+save v(vpwr)
 +    v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11)
 * 5 ns step limit between edges
 tran 1n 2647n 0 5n
@@ -68,38 +68,6 @@ tran 1n 2647n 0 5n
 * Threshold from the supply
 meas tran supply find v(vpwr) at=1n
 let half = supply / 2
-
-* Gaps and widths in cycle 4 (clock rises at 110 ns)
-* A missed crossing leaves 1 s and fails the gap rows
-let phi2_fall   = 1
-let phi1_rise   = 1
-let phi1_fall   = 1
-let phi2_rise   = 1
-let phi1e_fall  = 1
-let phi2e_fall  = 1
-let strobe_rise = 1
-let phi2_next   = 1
-meas tran phi2_fall   when v(phi2)=half   fall=5
-meas tran phi1_rise   when v(phi1)=half   rise=5
-meas tran phi1_fall   when v(phi1)=half   fall=5
-meas tran phi2_rise   when v(phi2)=half   rise=5
-meas tran phi1e_fall  when v(phi1e)=half  fall=5
-meas tran phi2e_fall  when v(phi2e)=half  fall=5
-meas tran strobe_rise when v(strobe)=half rise=5
-meas tran phi2_next   when v(phi2)=half   fall=6
-
-let gap_2_to_1 = (phi1_rise - phi2_fall) * 1e9
-let gap_1_to_2 = (phi2_rise - phi1_fall) * 1e9
-let gaps       = vector(2)
-let gaps[0]    = gap_2_to_1
-let gaps[1]    = gap_1_to_2
-let gap_ns     = vecmin(gaps)
-let gap_max_ns = vecmax(gaps)
-let phi1_ns    = (phi1_fall - phi1_rise) * 1e9
-let phi2_ns    = (phi2_next - phi2_rise) * 1e9
-let phi1e_lead_ns = (phi1_fall - phi1e_fall) * 1e9
-let phi2e_lead_ns = (phi2_fall - phi2e_fall) * 1e9
-let strobe_skew_ns = (strobe_rise - phi1_rise) * 1e9
 
 * Counts: before the first enable fall, end of the gap, end
 * Bit 11 is the sign; a failed read leaves -1 V and voids all three counts
@@ -139,15 +107,6 @@ if failed_reads > 0
   let bit_margin_v = 0
 end
 
-echo "gap_ns = $&gap_ns"
-echo "gap_max_ns = $&gap_max_ns"
-echo "gap_1_to_2_ns = $&gap_1_to_2"
-echo "gap_2_to_1_ns = $&gap_2_to_1"
-echo "phi1_ns = $&phi1_ns"
-echo "phi2_ns = $&phi2_ns"
-echo "phi1e_lead_ns = $&phi1e_lead_ns"
-echo "phi2e_lead_ns = $&phi2e_lead_ns"
-echo "strobe_skew_ns = $&strobe_skew_ns"
 echo "count_reset = $&count_reset"
 echo "count_gap = $&count_gap"
 echo "count = $&count"
