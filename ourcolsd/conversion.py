@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
-import os
 import sys
 from pathlib import Path
 
 from .counter import REPLAY, applied_decisions, count_at, decision_checks, line_events, replay
 from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, worst_error
-from .wave import BadInput, analysis_seconds, read_log_values, read_wrdata
+from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
 INPUTS = 5
 GAP = 4
@@ -106,22 +105,15 @@ def figures(cycles, results, slips):
     return found
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("conversion: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        settings, cycles, results, slips, seconds = measure(folder)
-        found = figures(cycles, results, slips)
-    except BadInput as error:
-        print(f"conversion: {error}", file=sys.stderr)
-        return 1
+def run_figures(folder):
+    settings, cycles, results, slips, seconds = measure(folder)
+    found = figures(cycles, results, slips)
     found["cpu_s_per_conversion"] = seconds / INPUTS
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return found
+
+
+def main(argv=None):
+    return post_step("conversion", run_figures, argv)
 
 
 if __name__ == "__main__":

@@ -2,14 +2,13 @@
 # power.py  --  transistor counter figures of the power bench
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 from .conversion import GAP
 from .counter import BITS, applied_decisions
 from .ideal import VREFN, ideal_count, twos_complement, worst_error
-from .wave import BadInput, analysis_seconds, read_log_values, read_wrdata
+from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
 BIT_NAMES = [f"d{bit}" for bit in range(BITS)]
 TRACES = ["colrep", "dec", "en", *BIT_NAMES]
@@ -69,19 +68,7 @@ def figures(results, seconds):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
-    if not folder:
-        print("power: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = figures(*measure(folder))
-    except BadInput as error:
-        print(f"power: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post_step("power", lambda folder: figures(*measure(folder)), argv)
 
 
 if __name__ == "__main__":

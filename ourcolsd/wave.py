@@ -4,7 +4,9 @@
 
 import bisect
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -86,3 +88,20 @@ def analysis_seconds(path):
     if not times:
         raise BadInput(f"{path} reports no analysis time")
     return float(times[-1])
+
+
+def post_step(bench, figures, argv=None):
+    """Print figures(folder) as 'name = value' for the run folder given or in SIGNOFF_DIR."""
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print(f"{bench}: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = figures(folder)
+    except BadInput as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
