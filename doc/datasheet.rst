@@ -200,169 +200,296 @@ size are beside the devices in the SPICE files.
 
 The figures below come from the schematic with junction areas and estimated
 wire loads, in one run: ``signoff run signoff/ourcolsd.toml`` inside
-``.ci/run`` on a clean clone of commit 9292d79. Corners: tt 1.8 V 27 C; ss 1.62 V -20 C
-with high resistors and capacitors; ff 1.98 V 85 C with low ones; "3
-samples" means a fixed-seed mismatch run at each corner. Noise is an estimate
-from ``.noise``: each phase's network is held static and its noise
+``.ci/run`` on a clean clone of commit 2989aaa. Corners: tt 1.8 V 27 C; ss
+1.62 V -20 C with high resistors and capacitors; ff 1.98 V 85 C with low
+ones; "sample N" is a fixed-seed mismatch run at that corner. The table is
+the run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an
+estimate from ``.noise``: each phase's network is held static and its noise
 integrated, since ngspice has no periodic noise analysis.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - Limit
      - Worst
-     - Where
-     - tt
      - Unit
+     - Where
+     - Least
+     - Greatest
      - Status
-   * - 64+64 conversion, worst abs(count - ideal), tt
+   * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical
      - at most 1
-     - 64
+     - 1
+     - count
      - tt
-     - 64
-     - count
-     - missed
-   * - the same, tt ss ff, 3 samples each
+     - 1
+     - 1
+     - met on the schematic
+   * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch
      - at most 2
-     - 158
-     - ff sample 1
-     - 
+     - 4
      - count
-     - missed
-   * - the same at 20 MHz, tt (stretch)
+     - ss sample 2
+     - 0
+     - 4
+     - missed on the schematic
+   * - 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical
      - at most 2
      - 2
+     - count
      - tt fclk=20000000.0
      - 2
-     - count
-     - met (stretch)
-   * - residual offset after CDS, tt
-     - reported
-     - -8.993e+05
-     - tt
-     - -8.993e+05
+     - 2
+     - met on the schematic (stretch)
+   * - residual offset after CDS, no trim, reported
+     - no limit
+     - 713.01
      - uV
-     - reported
-   * - channel power, logic included, tt, 10 MHz
+     - tt
+     - 713.01
+     - 713.01
+     - measured on the schematic (stretch)
+   * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 253.5
-     - tt
-     - 253.5
+     - 254.08
      - uW
-     - met
-   * - integrator settling to 0.1% of a Vr
+     - tt
+     - 254.08
+     - 254.08
+     - met on the schematic
+   * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 56.77
-     - ss
-     - 32
+     - 59.25
      - ns
-     - missed
-   * - OTA DC gain, least over 0.475 to 0.925 V
-     - at least 66
-     - 67.1
-     - ff
-     - 71.73
-     - dB
-     - met
-   * - phase margin, least of phi2, hold, reset
-     - at least 60
-     - 63.1
-     - ff
-     - 68.55
-     - deg
-     - met
-   * - input noise a conversion, 85 C, .noise estimate
-     - at most 60
-     - 91.25
-     - ff temp=85
-     - 84.75
-     - uV
-     - missed
-   * - bias start-up to 90%
-     - at most 5
-     - 0.9486
      - ss
-     - 0.8194
+     - 23.816
+     - 59.25
+     - missed on the schematic
+   * - OTA DC gain, least over the integrator output swing
+     - at least 66
+     - 67.101
+     - dB
+     - ff
+     - 67.101
+     - 71.733
+     - met on the schematic
+   * - OTA phase margin in the integrating configuration
+     - at least 60
+     - 63.102
+     - deg
+     - ff
+     - 63.102
+     - 68.853
+     - met on the schematic
+   * - input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded
+     - at most 60
+     - 91.249
+     - uV
+     - ff temp=85
+     - 73.985
+     - 91.249
+     - missed on the schematic
+   * - constant-gm bias start-up from a 1 us supply ramp to 90% of its current
+     - at most 5
+     - 0.94863
      - us
-     - met
-   * - unknown outputs after reset (Icarus)
+     - ss
+     - 0.76194
+     - 0.94863
+     - met on the schematic
+   * - model INL over the 10-bit, 1024+1024-cycle conversion
+     - at most 1
+     - 
+     - LSB
+     - 
+     - 
+     - 
+     - not measured
+   * - model against transistors on the 64+64-cycle conversion, worst \|difference\|
+     - at most 1
+     - 
+     - count
+     - 
+     - 
+     - 
+     - not measured
+   * - self-checking logic bench around the model, failed checks
+     - at most 0
+     - 
+     - count
+     - 
+     - 
+     - 
+     - not measured
+   * - self-checking logic bench around the model, conversions checked
+     - at least 16
+     - 
+     - count
+     - 
+     - 
+     - 
+     - not measured
+   * - Icarus reset test, outputs unknown after reset
      - at most 0
      - 0
+     - count
      - tt
      - 0
+     - 0
+     - met
+   * - stock OpenROAD flow, routing violations
+     - at most 0
+     - 
      - count
-     - met
-   * - flip error, share of a Vr, 3 samples
+     - 
+     - 
+     - 
+     - not measured
+   * - worst setup slack at slow and fast corners with a 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - 
+     - 
+     - not measured
+   * - worst hold slack at slow and fast corners with a 5% derate
+     - at least 0
+     - 
+     - ns
+     - 
+     - 
+     - 
+     - not measured
+   * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 7.253
-     - ff sample 3
-     - 
+     - 7.1235
      - %
-     - missed
-   * - least OUT at the end of phi2, 3 samples
-     - at least 0.475
-     - 0.4051
      - ff sample 1
-     - 
+     - 3.4415
+     - 7.1235
+     - missed on the schematic
+   * - count against the applied decisions, worst input
+     - at most 0
+     - 0
+     - count
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - edges of DEC within 1 ns of phi2e high
+     - at most 0
+     - 1
+     - count
+     - ff sample 2
+     - 0
+     - 1
+     - missed on the schematic
+   * - DEC in phi2 against the comparator 10 ns after its strobe
+     - at most 0
+     - 0
+     - count
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - least OUT at the end of an enabled phi2
+     - at least 0.475
+     - 0.41118
      - V
-     - missed
-   * - greatest OUT at the end of phi2, 3 samples
-     - at most 0.925
-     - 1.128
      - ss sample 2
-     - 
+     - 0.41118
+     - 0.52742
+     - missed on the schematic
+   * - greatest OUT at the end of an enabled phi2
+     - at most 0.925
+     - 1.1186
      - V
-     - missed
-   * - least unloaded column level
-     - at least 0.20
+     - ss sample 2
+     - 0.917
+     - 1.1186
+     - missed on the schematic
+   * - least unloaded column level of the inputs
+     - at least 0.2
      - 0.25
-     - tt sample 1
-     - 
      - V
-     - met
-   * - greatest unloaded column level
-     - at most 1.10
+     - tt sample 1
+     - 0.25
+     - 0.25
+     - met on the schematic
+   * - greatest unloaded column level of the inputs
+     - at most 1.1
      - 1.055
-     - tt sample 1
-     - 
      - V
-     - met
-   * - comparator decision on 1 mV
+     - tt sample 1
+     - 1.055
+     - 1.055
+     - met on the schematic
+   * - comparator decision on 1 mV after the strobe
      - at most 5
      - 1.986
-     - ss
-     - 0.609
      - ns
-     - met
-   * - wrong comparator decisions
+     - ss
+     - 0.378
+     - 1.986
+     - met on the schematic
+   * - wrong comparator decisions on +-1 mV at three common modes
      - at most 0
      - 0
+     - count
      - tt
      - 0
-     - count
-     - met
-   * - least phi1-phi2 gap
+     - 0
+     - met on the schematic
+   * - least non-overlap gap between phi1 and phi2
      - at least 1
-     - 1.132
+     - 1.1226
+     - ns
      - ff
-     - 1.463
-     - ns
-     - met
-   * - greatest phi1-phi2 gap
+     - 1.1226
+     - 2.4442
+     - met on the schematic
+   * - greatest non-overlap gap between phi1 and phi2
      - at most 3
-     - 2.688
-     - ss
-     - 1.565
+     - 2.6673
      - ns
-     - met
-   * - count of the synthesised logic, 8+8 cycles
-     - -3
-     - -3
-     - tt
-     - -3
+     - ss
+     - 1.1524
+     - 2.6673
+     - met on the schematic
+   * - transistor counter just before the first EN fall, 64 decisions high
+     - at least 64, at most 64
+     - 64
      - count
-     - met
+     - tt sample 1
+     - 64
+     - 64
+     - met on the schematic
+   * - transistor counter after the first inversion, end of the gap
+     - at least -65, at most -65
+     - -65
+     - count
+     - tt sample 1
+     - -65
+     - -65
+     - met on the schematic
+   * - transistor counter after the second inversion, 64 - 33
+     - at least 31, at most 31
+     - 31
+     - count
+     - tt sample 1
+     - 31
+     - 31
+     - met on the schematic
+   * - \|transistor count - applied decisions\|, power bench
+     - at most 0
+     - 0
+     - count
+     - tt
+     - 0
+     - 0
+     - met on the schematic
 
 6 Plots
 =======
@@ -372,8 +499,8 @@ the counter value through the third input of the conversion bench (reset
 1.055 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
 ``doc/plots.py`` from the tt run of the conversion bench in the same
-sign-off run, on the schematic; that input counted 28 against an ideal of
-29.
+sign-off run, on the schematic, with the counter replayed on its
+gate-level netlist; that input counted 28 against an ideal of 29.
 
 .. image:: conversion.png
 
@@ -383,14 +510,16 @@ sign-off run, on the schematic; that input counted 28 against an ideal of
 Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
-The first cut converts, but its counter is not yet reliable in the
-conversion bench: in the sign-off run one tt conversion lost a bit and
-some corner samples miscounted (design failures, note 3.5), so the row at
-typical is open as well as the row over corners. The hold load that gives
-the OTA its margin in phi1 hold and reset kicks OUT just before the
-strobe, so OUT leaves the 0.475 to 0.925 V swing (note 2.5). Settling at ss
-(note 2.7), the noise estimate (note 2.8) and the flip error over corners
-are missed. The per-column logic is 502 transistors against a budget of
-400, and a conversion takes 369 s of one core at tt against 150 s. The
-real-number model, the global sequencer, the OpenROAD flow and the layouts
-of the OTA, comparator and capacitor array are not built yet.
+The channel converts at typical within one count of the ideal count, and
+the counter equals the applied decisions at every corner and sample. Over
+corners and mismatch one ss sample misses by 4 counts against 2. The hold
+load that gives the OTA its margin in phi1 hold and reset kicks OUT just
+before the strobe, so OUT leaves the 0.475 to 0.925 V swing (design
+failures, note 2.5). Settling at ss (note 2.7), the noise estimate (note
+2.8) and the flip error over corners are missed. Under gear the decision
+latch can flip inside one time step at a CLK edge at ff (note 3.10); no
+such flip has changed an applied decision. A conversion costs more than
+the 100 s of one core budgeted, and the per-column logic is 502
+transistors against a budget of 400. The real-number model, the global
+sequencer, the OpenROAD flow and the layouts of the OTA, comparator and
+capacitor array are not built yet.

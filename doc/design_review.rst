@@ -223,7 +223,8 @@ its findings (R11 to R17) and those on the changed plan (R18 to R22).
 =========
 
 The results below are from the sign-off run inside ``.ci/run`` on a clean
-clone of commit 9292d79 (schematic) and from ``make test`` in the same run.
+clone of commit 2989aaa (schematic) and from ``make test`` in the same run,
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -236,35 +237,71 @@ clone of commit 9292d79 (schematic) and from ``make test`` in the same run.
        mismatch sample, inside the 0.20 to 1.10 V window: ``col_min`` and
        ``col_max`` met.
    * - R2
-     - OUT at the end of the enabled phi2s spans 0.405 V (ff, sample 1) to
-       1.128 V (ss, sample 2): ``out_min`` and ``out_max`` missed. The cause
-       is the hold-load kick just before the strobe (design failures, note
-       2.5), not the first signal phi2; open in ``signoff/pending``.
+     - OUT at the end of the enabled phi2s spans 0.411 V to 1.119 V (both ss
+       sample 2): ``out_min`` and ``out_max`` missed. The cause is the
+       hold-load kick just before the strobe (design failures, note 2.5),
+       not the first signal phi2; open in ``signoff/pending``.
    * - R3
      - ``make test``: 405455 checks of count against applied decisions with 0
-       failures, reset test 0 unknown outputs; ``logic_check`` on
-       transistors counts -3 as expected at every corner. In the conversion
-       bench at tt the zero input counted -64, a lost bit of the counter
-       (note 3.5); open.
+       failures, reset test 0 unknown outputs. The conversion bench's
+       counter equals the applied decisions in every run (``counter_error``
+       0), and the zero input counts 0 at tt.
    * - R4
      - ``tests/test_ideal.py`` passes with +5, -5, +0.3 and -0.3 mV.
    * - R5
-     - Least phase margin over phi2, hold and reset 68.6 deg at tt, 68.9 at
-       ss, 63.1 at ff: met.
+     - Least phase margin over phi2, hold and reset 63.1 deg at ff, up to
+       68.9 deg over the corners (``ota_loop``): met.
    * - R6
-     - 369 s of one core a conversion at tt (250 to 374 s over the runs)
-       against 150 s; column logic 502 transistors against 400; the whole
-       ``.ci/run`` took 3400 s. Both budgets open.
+     - 160 to 175 s of one core a 64+64 conversion against 100 s (open);
+       column logic 502 transistors against 400 (open); the whole
+       ``.ci/run`` took 2875 s and 186.8 CPU-minutes.
    * - R7
-     - Settling 32 ns at tt, 24 at ff, 56.8 at ss against 40; open.
+     - Settling 59.3 ns at ss against 40; open.
    * - R8
-     - Gap 1.46 ns at tt, 2.46 at ss, 1.13 at ff (``logic_check``): met.
+     - Gap 1.12 ns at ff to 2.67 ns at ss (``phases``): met.
    * - R9
-     - Noise estimate 85 uV at tt, 74 at ss, 91 at ff at 85 C against 60;
-       open.
+     - Noise estimate 74 to 91 uV (worst ff) at 85 C against 60; open.
    * - R10
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 3.5 to 7.3% of a Vr against 5; open. A dead flip gives
+     - ``flip_error`` 3.4 to 7.1% of a Vr against 5; open. A dead flip gives
        more than 100%.
+   * - S2
+     - FLIP is a level in the benches and the switch network; the
+       sequencer is not built (open).
+   * - R11
+     - ``counter_error`` 0 in every conversion run; ``logic_check`` counts
+       64, -65 and 31 at tt, ss and ff and three samples at each;
+       ``power_counter`` 0 at tt. The all-transistor 64+64 conversion at ff
+       sample 1 (``make conversion-transistors``, gear with ``trtol=1``,
+       run on this machine outside CI) counted 0, 14, 28, 42, 56 with no
+       counter error, where the first channel's deck missed by 158 and
+       gear alone by 30.
+   * - R12
+     - See R6; the conversion budget stays open with three recorded
+       attempts (``signoff/pending``).
+   * - R13
+     - Open (R2).
+   * - R14
+     - Open (R9).
+   * - R15
+     - Open (R7).
+   * - R16
+     - Open (S1).
+   * - R17
+     - Review wording names no people; the offset is printed only from a
+       conversion whose counter check passes; notes 1.3 and 3.5 corrected.
+   * - R18
+     - ``.ci/run`` prints its CPU total: 186.8 CPU-minutes.
+   * - R19
+     - ``logic_check`` runs the long-carry pattern at 40 MHz without the
+       phase generator, which the ``phases`` bench holds; see R6 for its CPU.
+   * - R20
+     - Power 254 uW at tt with every block and all the logic as
+       transistors (row ``power``); the capacitor scale is not changed yet.
+   * - R21
+     - Open.
+   * - R22
+     - Row ``power_counter`` met at tt; the recorded all-transistor run is
+       in R11.

@@ -186,7 +186,9 @@ unless a note names the sign-off run inside ``.ci/run``.
    final error 30). The same case at 16+16 cycles missed by 5 under gear
    and counted right under gear with ``trtol=1`` or with a 0.1 ns step.
    Fix: ``trtol=1`` in every deck that holds the transistor counter
-   (``logic_check``, ``power``).
+   (``logic_check``, ``power``). Under it the 64+64 case at ff sample 1
+   counted 0, 14, 28, 42 and 56, each equal to its applied decisions
+   (``make conversion-transistors``, 1327 s a conversion).
 
 3.8 Trapezoidal miscount in the long-carry bench
    With the default trapezoidal rule the 40 MHz long-carry pattern of

@@ -53,10 +53,45 @@ The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`, all from the schematic (no layout is drawn yet).
 It is the table `build/signoff/ourcolsd/spec/table.md` of one run,
 `signoff run signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of
-commit @@COMMIT@@. "sample N" is a fixed-seed mismatch run. Noise is an
+commit 2989aaa. "sample N" is a fixed-seed mismatch run. Noise is an
 estimate from `.noise`, since ngspice has no periodic noise analysis.
 
-@@TABLE@@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 4 | count | ss sample 2 | 0 | 4 | missed on the schematic |
+| 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
+| residual offset after CDS, no trim, reported | no limit | 713.01 | uV | tt | 713.01 | 713.01 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 254.08 | uW | tt | 254.08 | 254.08 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 59.25 | ns | ss | 23.816 | 59.25 | missed on the schematic |
+| OTA DC gain, least over the integrator output swing | at least 66 | 67.101 | dB | ff | 67.101 | 71.733 | met on the schematic |
+| OTA phase margin in the integrating configuration | at least 60 | 63.102 | deg | ff | 63.102 | 68.853 | met on the schematic |
+| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 91.249 | uV | ff temp=85 | 73.985 | 91.249 | missed on the schematic |
+| constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94863 | us | ss | 0.76194 | 0.94863 | met on the schematic |
+| model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 |  | LSB |  |  |  | not measured |
+| model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 |  | count |  |  |  | not measured |
+| self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  |  | not measured |
+| self-checking logic bench around the model, conversions checked | at least 16 |  | count |  |  |  | not measured |
+| Icarus reset test, outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
+| stock OpenROAD flow, routing violations | at most 0 |  | count |  |  |  | not measured |
+| worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 7.1235 | % | ff sample 1 | 3.4415 | 7.1235 | missed on the schematic |
+| count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| edges of DEC within 1 ns of phi2e high | at most 0 | 1 | count | ff sample 2 | 0 | 1 | missed on the schematic |
+| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.41118 | V | ss sample 2 | 0.41118 | 0.52742 | missed on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 1.1186 | V | ss sample 2 | 0.917 | 1.1186 | missed on the schematic |
+| least unloaded column level of the inputs | at least 0.2 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
+| greatest unloaded column level of the inputs | at most 1.1 | 1.055 | V | tt sample 1 | 1.055 | 1.055 | met on the schematic |
+| comparator decision on 1 mV after the strobe | at most 5 | 1.986 | ns | ss | 0.378 | 1.986 | met on the schematic |
+| wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| least non-overlap gap between phi1 and phi2 | at least 1 | 1.1226 | ns | ff | 1.1226 | 2.4442 | met on the schematic |
+| greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.6673 | ns | ss | 1.1524 | 2.6673 | met on the schematic |
+| transistor counter just before the first EN fall, 64 decisions high | at least 64, at most 64 | 64 | count | tt sample 1 | 64 | 64 | met on the schematic |
+| transistor counter after the first inversion, end of the gap | at least -65, at most -65 | -65 | count | tt sample 1 | -65 | -65 | met on the schematic |
+| transistor counter after the second inversion, 64 - 33 | at least 31, at most 31 | 31 | count | tt sample 1 | 31 | 31 | met on the schematic |
+| \|transistor count - applied decisions\|, power bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 
 Rows not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`.
@@ -84,7 +119,20 @@ to the comparator's decision.
 
 ## CPU time
 
-@@CPU@@
+A 64+64 conversion cost 160 to 175 s of one core over the ten
+10 MHz conversion runs of the sign-off run above, against a budget of 100 s
+on an idle machine, so that budget is open (`signoff/pending`). The figure
+is `cpu_s_per_conversion` of the conversion bench, ngspice's analysis time
+over the five conversions, taken with four runs sharing the 8-core machine;
+single runs with fewer neighbours took 125 to 145 s, and with eleven runs
+sharing it 255 to 290 s. The conversion deck holds 280 MOS (120 in the
+analog blocks, 116 in the phase generator and 44 in the column front); the
+counter's 458 run in the replay. In the same run a `logic_check` run took
+111 to 165 s and the `power` run 393 s. The all-transistor
+conversion (`make conversion-transistors`, ff, gear with `trtol=1`) took
+1327 s a conversion. The whole `.ci/run` took 2875 s of wall time and
+186.8 CPU-minutes (user plus system, printed at its end) on the 8-core
+machine, with `signoff run` on four cores.
 
 ## Fresh machine
 
@@ -95,7 +143,7 @@ signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
 Run the five 64+64 conversions at typical, 10 MHz, and print the counts and
-the ideal counts (about @@MINUTES@@ minutes):
+the ideal counts (about 15 minutes):
 
     make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7
 
