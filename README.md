@@ -123,9 +123,10 @@ A 64+64 conversion cost 160 to 175 s of one core over the ten
 10 MHz conversion runs of the sign-off run above, against a budget of 100 s
 on an idle machine, so that budget is open (`signoff/pending`). The figure
 is `cpu_s_per_conversion` of the conversion bench, ngspice's analysis time
-over the five conversions, taken with four runs sharing the 8-core machine;
-single runs with fewer neighbours took 125 to 145 s, and with eleven runs
-sharing it 255 to 290 s. The conversion deck holds 280 MOS (120 in the
+over the five conversions, taken with four runs sharing the 8-core machine.
+Runs of the same deck by `signoff sim` on this machine, outside CI, took
+125 to 145 s with five or six runs sharing it and 255 to 290 s with eleven
+or more (schematic). The conversion deck holds 280 MOS (120 in the
 analog blocks, 116 in the phase generator and 44 in the column front); the
 counter's 458 run in the replay. In the same run a `logic_check` run took
 111 to 165 s and the `power` run 393 s. The all-transistor
