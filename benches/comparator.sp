@@ -36,7 +36,7 @@ VINP    INPS    VSS     pwl(0n 0.6900  172.5n 0.6900  173n 0.7010  272.5n 0.7010
 RINP    INPS    INP     1k
 CINP    INP     VSS     1p
 
-XDUT    VDDA VDDD VSS INP INN STROBE IBIAS Q QB comparator
+XDUT    VDDA VDDD VSS INP INN STROBE IBIAS Q QB DONE comparator
 
 * output loads, one kit inverter each
 XLOADQ  Q       VSS VSS VDDD VDDD QLOAD  sky130_fd_sc_hd__inv_1

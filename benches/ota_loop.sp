@@ -38,8 +38,8 @@ VT1  vo1 vg1 DC 0 AC 1
 IT1  0 vo1 DC 0 AC 0
 LD1  out1 vo1 1e6
 
-* reset: Cf shorted, EN low
-XPR  vdda vddd 0 col vrefp vrefn vcm vgr vor outr hi hi 0 0 0 0 0 hi hi 0 qr qbr channel_analog
+* reset: Cf shorted, EN low; strobe high sets the hold load latch
+XPR  vdda vddd 0 col vrefp vrefn vcm vgr vor outr hi hi 0 0 hi 0 0 hi hi 0 qr qbr channel_analog
 VTR  vor vgr DC 0 AC 1
 ITR  0 vor DC 0 AC 0
 

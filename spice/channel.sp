@@ -22,11 +22,11 @@
 + PHI1 PHI1E PHI2 PHI2E STROBE EN DACP DACN RST FLIP CMPQ CMPQB
 
 XSW   VDDA VDDD VSS COL VREFP VREFN VCM VG OUT CSB TOP CRB CFA CFB
-+     PHI1 PHI1E PHI2 PHI2E EN DACP DACN RST FLIP switches
++     PHI1 PHI1E PHI2 PHI2E EN DACP DACN RST FLIP DONE switches
 XCAP  CSB TOP CRB TOP CFA CFB VSS intcap
 XOTA  VDDA VSS VCM VGOTA OUT IBOTA ota
 XBIAS VDDA VSS IBOTA IBCMP bias
-XCMP  VDDA VDDD VSS OUT VCM STROBE IBCMP CMPQ CMPQB comparator
+XCMP  VDDA VDDD VSS OUT VCM STROBE IBCMP CMPQ CMPQB DONE comparator
 
 * estimated wire loads, column pitch routing at about 0.1 fF/um
 CWVG   VG     VSS 10f

@@ -6,9 +6,10 @@
 * The StrongARM is PMOS-input because the resistor-loaded preamp sits low,
 * about 0.5 V: the PMOS pair then sees about 1 V of gate drive even at
 * 1.62 V. Its outputs rest low, so inverters turn them into the active-low
-* set and reset of the NAND pair.
+* set and reset of the NAND pair. DONE tells the switch network that the
+* decision is taken.
 
-.subckt comparator VDDA VDDD VSS INP INN STROBE IBIAS Q QB
+.subckt comparator VDDA VDDD VSS INP INN STROBE IBIAS Q QB DONE
 
 * preamp bias mirror
 * wide diode: low VSG keeps IBIAS above 0.45 V for the sinking mirror at ss
@@ -78,5 +79,12 @@ XMBP1   QB      RESETB  VDDD    VDDD    sky130_fd_pr__pfet_01v8      w=1    l=0.
 XMBP2   QB      Q       VDDD    VDDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMBN1   QB      RESETB  QBSTACK VSS     sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMBN2   QBSTACK Q       VSS     VSS     sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* decided: DONE = nand(SETB, RESETB), high once either side has fallen
+* and until the strobe resets the latch; equal load on SETB and RESETB
+XMDP1   DONE    SETB    VDDD    VDDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDP2   DONE    RESETB  VDDD    VDDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDN1   DONE    SETB    DSTACK  VSS     sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMDN2   DSTACK  RESETB  VSS     VSS     sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends comparator

@@ -6,7 +6,7 @@
 * single finger with one contact row either side.
 
 .subckt switches VDDA VDDD VSS COL VREFP VREFN VCM VG OUT CSB TOP CRB CFA CFB
-+ PHI1 PHI1E PHI2 PHI2E EN DACP DACN RST FLIP
++ PHI1 PHI1E PHI2 PHI2E EN DACP DACN RST FLIP DONE
 
 * ============================================================================
 * Cs bottom plate
@@ -59,22 +59,26 @@ XM15 CFA  RSTB   CFB  VDDA sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 
 * Hold load on OUT
 * ============================================================================
 
-* Out of phi2e the hold and reset loops close with beta near 1 on a light
-* OUT; 1.25 pF brings their crossover down to the phi2 one. Through phi2e
-* it floats on HOLD, so phi2 sees it only in series with about 30 fF.
-* Reconnecting at the phi2e fall kicks OUT by most of that phi2's step,
-* which the OTA restores before and around the strobe; the charge on VG,
-* and so the residue, is untouched.
-XM16 HOLD   HOLDON VSS  VSS  sky130_fd_pr__nfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ about 100 ohm, grounded source
+* Out of an enabled phi2e the hold and reset loops close with beta near 1
+* on a light OUT; 2 pF brings their crossover down to the phi2 one. Through
+* phi2e it floats on HOLD, so phi2 sees it only in series with about 50 fF.
+* Grounding HOLD kicks OUT by most of that phi2's step, so it waits for the
+* comparator's DONE: the strobe decides on the settled OUT, and the OTA
+* restores OUT in the rest of phi1. The charge on VG, and so the residue,
+* is untouched by the kick.
+XM16 HOLD   HOLDON VSS  VSS  sky130_fd_pr__nfet_01v8 w=12  l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ about 70 ohm, grounded source
 * bottom plate (c1) on HOLD, off the loop node
 XCH1 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH2 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH3 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH4 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH5 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCH6 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCH7 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCH8 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * estimated plate parasitics, as in intcap
-CPCHB HOLD  VSS  30f
-CPCHT OUT   VSS  5f
+CPCHB HOLD  VSS  48f
+CPCHT OUT   VSS  8f
 
 * ============================================================================
 * Local drivers, VDDD
@@ -108,9 +112,17 @@ XM35 VGONB  EN    VDDD VDDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29
 XM36 VGON   VGONB VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM37 VGON   VGONB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hold load switch, on while phi2e is low
-XM38 HOLDON PHI2E VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM39 HOLDON PHI2E VDDD VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold load latch: set by DONE, cleared by VGON
+* HOLDON = nor(VGON, HOLDX), HOLDX = nor(DONE, HOLDON); with EN low VGON
+* stays low, so reset and gap keep the load
+XM38 HOLDON VGON  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM39 HOLDON HOLDX VSS  VSS  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM62 NHL    VGON  VDDD VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM63 HOLDON HOLDX NHL  VDDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM64 HOLDX  DONE  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM65 HOLDX  HOLDON VSS VSS  sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM66 NHX    DONE  VDDD VDDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM67 HOLDX  HOLDON NHX VDDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Flip break-before-make
