@@ -41,7 +41,7 @@ CLCLR clearb 0 43f
 * comparator's decision, besides the count.
 .option klu method=gear
 .save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
-+     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq)
++     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
 .tran 5n {twarm+5*period*tcyc} 0 5n
 
 .meas tran fclk_hz   param='fclk'
@@ -60,7 +60,7 @@ VPPER p_period 0 {period}
 set num_threads=1
 run
 wrdata conversion.dat v(xdut.out) v(xdut.vg) v(colrep) v(dec) v(en) v(countb) v(clearb)
-+ v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq)
++ v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
 rusage
 .endc
 

@@ -6,17 +6,18 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from .counter import REPLAY, applied_decisions, count_at, decision_checks, line_events, replay
+from .counter import REPLAY, applied_decisions, count_at, crossings, decision_checks, line_events, replay
 from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, worst_error
 from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
 INPUTS = 5
 GAP = 4
-TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq"]
+TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq", "col", "phi1e"]
 SETTINGS = ["fclk_hz", "n_cycles", "t_warm", "n_period", "vdd_v"]
 SAMPLE_EARLY = 5e-9
 COMPARATOR_SETTLE = 10e-9
 WINDOW_MARGIN = 1e-9
+FULL_SCALE = 0.8
 
 
 @dataclasses.dataclass
@@ -31,6 +32,7 @@ class Result:
     residue_final: float
     out_least: float
     out_greatest: float
+    column_error: float
 
 
 def measure(folder, program=REPLAY):
@@ -45,6 +47,16 @@ def measure(folder, program=REPLAY):
 
     def residue(when):
         return traces["out"].at(when) - traces["vg"].at(when)
+
+    # Cs takes COL when phi1e falls; COL at the cycle's start, with Cs away
+    # through phi2, is its unloaded level
+    samples = [time for time, level in crossings(traces["phi1e"], vdd / 2) if level == 0]
+
+    def column_error(begin):
+        taken = [time for time in samples if begin < time < begin + period]
+        if len(taken) != 1:
+            raise BadInput(f"{len(taken)} falls of phi1e in the cycle at {begin:.4e} s")
+        return traces["col"].at(taken[0]) - traces["col"].at(begin)
 
     results = []
     for index in range(INPUTS):
@@ -62,10 +74,12 @@ def measure(folder, program=REPLAY):
         enabled = [*range(3, cycles + 3), *range(cycles + 7, 2 * cycles + 7)]
         outs = [traces["out"].at(cycle(number) - SAMPLE_EARLY) for number in enabled]
         ideal = ideal_count(level_reset - VREFN, level_signal - VREFN, cycles)
+        sampled = [*range(2, cycles + 2), *range(cycles + 6, 2 * cycles + 6)]
+        column = max((column_error(cycle(number)) for number in sampled), key=abs)
         results.append(Result(
             count, ideal.count, applied, level_reset, level_signal,
             residue(cycle(cycles + 2) - SAMPLE_EARLY), residue(cycle(cycles + 3) - SAMPLE_EARLY),
-            residue(cycle(2 * cycles + 6) - SAMPLE_EARLY), min(outs), max(outs)))
+            residue(cycle(2 * cycles + 6) - SAMPLE_EARLY), min(outs), max(outs), column))
     slips = decision_checks(traces["dec"], traces["phi2e"], traces["clearb"], traces["cmpq"], traces["strobe"],
                             vdd / 2, COMPARATOR_SETTLE, WINDOW_MARGIN)
     if slips[2] < INPUTS * 2 * cycles:
@@ -91,6 +105,7 @@ def figures(cycles, results, slips):
         "out_max_v": max(r.out_greatest for r in results),
         "col_min_v": min(min(r.level_reset, r.level_signal) for r in results),
         "col_max_v": max(max(r.level_reset, r.level_signal) for r in results),
+        "col_settle_pct": max(100 * abs(r.column_error) / FULL_SCALE for r in results),
     }
     # A count that differs from the applied decisions is a counter slip,
     # which says nothing of the offset

@@ -16,13 +16,15 @@ LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.055, 0.65), (1.05, 0.45), (1.05, 0.25)]
 
 
 def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0, slip=None,
-             dec_glitch=None, cmp_glitch=None):
+             dec_glitch=None, cmp_glitch=None, kick=None):
     """A run folder as the deck leaves it, with chosen counts and residues.
 
     Each count is made of DEC high in its first enabled cycles; slip names a
     conversion whose count line misses its first pulse while DEC is high.
     The comparator decides 5% of a cycle after its start and DEC follows at
-    10%, inside phi1; a glitch is a 10 ns pulse at the given time.
+    10%, inside phi1; a glitch is a 10 ns pulse at the given time. kick maps
+    (conversion, cycle) to COL's offset from its level through that phi1,
+    which ends after phi1e.
     """
     counts = counts or [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
     (folder / "run.log").write_text(
@@ -54,9 +56,12 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
         dec = dec != (dec_glitch is not None and 0 <= time - dec_glitch < 10e-9)
         cmp = cmp != (cmp_glitch is not None and 0 <= time - cmp_glitch < 10e-9)
         phi2e = 0.52 <= cycle % 1 < 0.98
+        phi1e = 0.02 <= cycle % 1 < 0.49
+        phi1 = 0.02 <= cycle % 1 < 0.55
+        col = level + ((kick or {}).get((index, number), 0.0) if phi1 and time >= WARM else 0.0)
         strobe = 0.02 <= cycle % 1 < 0.3
         columns = [out, 0.7, level, 1.8 * dec, 1.8 * en, 1.8 * (not pulse), 1.8 * (not clear),
-                   1.8 * phi2e, 1.8 * strobe, 1.8 * cmp]
+                   1.8 * phi2e, 1.8 * strobe, 1.8 * cmp, col, 1.8 * phi1e]
         rows.append(" ".join(f"{time:.9e} {column:.9e}" for column in columns))
     (folder / "conversion.dat").write_text("\n".join(rows) + "\n")
 
@@ -72,6 +77,7 @@ def test_ideal_run_reads_zero_error(tmp_path, capsys):
     assert float(printed["out_max_v"]) == pytest.approx(0.8, abs=1e-6)
     assert float(printed["out_min_v"]) == pytest.approx(0.6, abs=1e-6)
     assert float(printed["cpu_s_per_conversion"]) == pytest.approx(10)
+    assert float(printed["col_settle_pct"]) == pytest.approx(0, abs=1e-9)
     assert printed["counter_error"] == "0"
     assert printed["decision_slips"] == "0"
     assert printed["wrong_decisions"] == "0"
@@ -147,3 +153,21 @@ def test_decision_faults_show(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["decision_slips"] == "2"
     assert printed["wrong_decisions"] == "2"
+
+
+@pytest.mark.parametrize("kicks", [(4e-4, -8e-4), (-8e-4, 4e-4)])
+def test_column_error_at_phi1_end(tmp_path, capsys, kicks):
+    # a reset-phase and a signal-phase sample left off their level, worst in
+    # either order; a cycle outside the enabled ones does not count
+    make_run(tmp_path, kick={(1, 3): kicks[0], (3, CYCLES + 7): kicks[1], (2, CYCLES + 3): 0.05})
+    assert conversion.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["col_settle_pct"]) == pytest.approx(0.1, rel=0.02)
+
+
+def test_missing_phi1e_fall_fails(tmp_path):
+    make_run(tmp_path)
+    data = tmp_path / "conversion.dat"
+    rows = [row.split() for row in data.read_text().splitlines()]
+    data.write_text("\n".join(" ".join(row[:-1] + ["0.0"]) for row in rows) + "\n")
+    assert conversion.main([str(tmp_path)]) != 0
