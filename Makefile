@@ -29,11 +29,11 @@ SOURCE_phase_gen      := rtl/phase_gen.sv
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors clean
+.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: logic replay
+all: logic replay layout
 
 # ----------------------------------------------------------------------------
 # Synthesis to sky130_fd_sc_hd
@@ -118,6 +118,38 @@ conversion-transistors: logic
 	for run in $(TRANSISTOR_RUN)/spec/conversion_transistors/*/; do \
 	  echo "$$run"; $(PYTHON) -m ourcolsd.power $$run; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossed corners, one bench a block, no mismatch, outside CI
+# ----------------------------------------------------------------------------
+
+CROSSED_RUN     := build/crossed
+CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ss_passives_low,ff_passives_high
+CROSSED_BENCHES := settling ota_gain ota_loop noise startup comparator phases
+
+# the counter's rows hold mismatch samples, so logic_check runs two of them
+crossed: logic
+	status=0; for bench in $(CROSSED_BENCHES); do \
+	  signoff sim signoff/crossed/corners.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 \
+	    -j 3 --out $(CROSSED_RUN)/$$bench || status=1; \
+	done; \
+	signoff sim signoff/crossed/corners.toml logic_check --corner $(CROSSED_CORNERS) --samples 2 \
+	  -j 3 --out $(CROSSED_RUN)/logic_check || status=1; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Layout: one klayout.db script a block, GDS into build/layout
+# ----------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT         := build/layout
+LAYOUT_BLOCKS  := $(patsubst layout/%.py,%,$(wildcard layout/*.py))
+
+layout: $(foreach block,$(LAYOUT_BLOCKS),$(LAYOUT)/$(block).gds)
+
+$(LAYOUT)/%.gds: layout/%.py
+	@mkdir -p $(LAYOUT)
+	$(KLAYOUT_PYTHON) $< $@
 
 clean:
 	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY)

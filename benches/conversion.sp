@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
-* conversion.sp  --  channel on the bench pixel, five DC inputs
+* conversion.sp  --  channel on the bench pixel, one to five DC inputs
 * ----------------------------------------------------------------------------
 
 .param fclk    = 10e6
 .param ncycles = 64
+.param inputs  = 5
 
 .include ../spice/channel.sp
 .include sequence.sp
@@ -42,10 +43,11 @@ CLCLR clearb 0 43f
 .option klu method=gear
 .save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
 +     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
-.tran 5n {twarm+5*period*tcyc} 0 5n
+.tran 5n {twarm+inputs*period*tcyc} 0 5n
 
 .meas tran fclk_hz   param='fclk'
 .meas tran n_cycles  param='ncycles'
+.meas tran n_inputs  param='inputs'
 .meas tran t_warm    param='twarm'
 .meas tran n_period  param='period'
 .meas tran vdd_v     param='vdd'

@@ -16,9 +16,9 @@
 * for N cycles a phase and M cycles between the phases' starts. The pixel
 * is left out; COL comes from an ideal source.
 
-* drawn, intcap: 4 units of 250 fF each
-.param cs_drawn = 1p
-.param cr_drawn = 1p
+* drawn, intcap: 2 units of 250 fF each
+.param cs_drawn = 0.5p
+.param cr_drawn = 0.5p
 
 VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vdd}

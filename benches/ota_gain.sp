@@ -20,10 +20,10 @@ vibcmp    ibcmp      0          {vdd-0.7}
 xota      vdda_ota   0          vcm        inn        out        ibota      ota
 
 * Cf in series with Cs + Cr + VG parasitics, then comparator and wiring
-cf        out        vg_load    4p
-cvg       vg_load    0          2.5p
+cf        out        vg_load    2p
+cvg       vg_load    0          1.3p
 rvg       vg_load    vcm        1e12
-cout      out        0          0.2p
+cout      out        0          0.16p
 
 * ----------------------------------------------------------------------------
 * Output servo

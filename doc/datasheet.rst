@@ -207,6 +207,7 @@ the run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an
 estimate from ``.noise``: each phase's network is held static and its noise
 integrated, since ngspice has no periodic noise analysis.
 
+.. table from doc/tables.py
 .. list-table::
    :header-rows: 1
 
@@ -490,6 +491,8 @@ integrated, since ngspice has no periodic noise analysis.
      - 0
      - 0
      - met on the schematic
+
+.. end of table
 
 6 Plots
 =======

@@ -162,19 +162,22 @@ its findings (R11 to R17) and those on the changed plan (R18 to R22).
      - The hold load kicks OUT just before the strobe, so OUT walks to
        0.405 V (ff) and 1.128 V (ss).
      - serious
-     - Decisions on a settled OUT (open).
+     - The comparator gives DONE; the hold load is grounded only after
+       it, and floats again in the next enabled phi2e.
      - rows ``out_min`` and ``out_max``.
    * - R14
      - Noise 85 uV at tt, 74 at ss, 91 at ff against 60; the phi2 term
        read the voltage across Cf instead of the top-plate charge.
      - serious
-     - Estimate by the frozen charge, then capacitor scale and OTA current
-       (open).
+     - Estimate by the top-plate charge in both phases, held to kT/C in
+       phi1; OTA current raised. Cs at 1 pF met the row but the column
+       could not settle it at 20 MHz, so Cs stays 0.5 pF (open).
      - ``noise`` row at every corner.
    * - R15
      - Settling 56.8 ns at ss with a 10 ns tail on VG.
      - moderate
-     - Booster faster than beta fu, bias lines bypassed (open).
+     - Booster removed, gain from device lengths; cascode bias lines
+       bypassed; lvt top-plate and Cf switches on VG.
      - ``settling`` row.
    * - R16
      - The flip leaves 3.5 to 7.3% of a Vr against the design's 5%.
@@ -203,13 +206,14 @@ its findings (R11 to R17) and those on the changed plan (R18 to R22).
    * - R20
      - Power at the capacitor scale that noise needs was never computed.
      - moderate
-     - Power budget redone from measured figures (open).
+     - Power measured at both capacitor scales with the new OTA.
      - ``power`` row; ``noise`` row.
    * - R21
      - Flicker noise reaches the count through the CDS transfer more
        strongly than 2/N weighs it.
      - moderate
-     - Flicker part weighted by the transfer (open).
+     - Flicker part of the phi2 term weighted by the transfer; the
+       broadband part keeps 2/N.
      - ``noise`` bench.
    * - R22
      - Nothing in CI showed the integration setting on the transistor

@@ -107,9 +107,13 @@ unless a note names the sign-off run inside ``.ci/run``.
    is pulled by most of that phi2's step. The comparator strobes 2d later,
    so some decisions are taken on a disturbed OUT and the residue spans
    about 0.45 to 0.98 V instead of 0.475 to 0.925 V. The count identity
-   holds, since the counter counts the applied decisions. Not fixed yet:
-   the strobe must come after the OTA has restored OUT, or the hold load
-   must be connected after the decision.
+   holds, since the counter counts the applied decisions. Fix: the
+   comparator gives DONE (a nand of its set and reset lines), and a latch
+   in the switch network grounds HOLD only once DONE has risen, and
+   releases it in the next enabled phi2e. The strobe now decides on the
+   OUT that phi2 left, and the kick comes after the decision. In a 16+16
+   run at tt with three samples (``signoff sim`` of ``conversion`` with
+   ``ncycles=16``) OUT stayed within 0.495 to 0.913 V.
 
 2.6 OUT-side transmission gates weak at ss
    At ss, 1.62 V, -20 C a standard PMOS in the Cf transmission gates nearly
@@ -117,15 +121,63 @@ unless a note names the sign-off run inside ``.ci/run``.
    above the swing. Fix: lvt PMOS, w = 24 um, l = 0.35 um.
 
 2.7 Integrator settling at ss
-   The step of a Vr settles in 56 ns at ss against 40 ns. The cascode bias
-   line of the OTA was kicked by the output swing and recovered through a
-   2.5 uA diode; tripling that current took 64 ns to 56 ns. A tail of about
-   10 ns on VG and the top plates remains, its cause not yet found.
+   The step of a Vr settled in 56 ns at ss against 40 ns, with a tail of
+   about 10 ns on VG. Tripling the current of the cascode bias diode took
+   64 ns to 56 ns. At Cs = 1 pF the same OTA took 115 ns. Cause of the
+   tail: at the top of the step (OUT 0.94 V, VDDA 1.62 V) the output
+   cascode's gain booster held its source about 0.59 V below VDDA, leaving
+   the cascode about 0.09 V, and the booster's 1.5 uA recovered with a 40
+   to 50 ns time constant; bypassing the three cascode bias lines with 1 pF
+   changed nothing (115 to 123 ns, same tail), removing the booster removed
+   it. Fix, in part: no booster, gain from device lengths; 96 uA tail,
+   66 uA sinks; bias lines bypassed; the switches in series with the
+   capacitors doubled, and the top-plate and Cf switches on VG lvt, whose
+   drive at VG = 0.7 V at ss was the rest of the tail (an ideal 0.7 mS
+   amplifier settled in 68.9 ns with the old top-plate switch). Settling
+   was then 48.5 ns at tt, 60.8 at ss and 48.0 at ff (``settling``). OUT
+   slewed at about 17 mV/ns at tt, some 34 uA into the phi2 load, not the
+   66 uA of a sink: the NMOS cascode of the sourcing branch sits near
+   threshold at its 18 uA, so it cannot pass a sink's current without
+   pulling the fold node into the sink's triode edge. Tried on copies of
+   the decks: sinks above the tail (160 um) gave 30.5 ns at ff but nothing
+   at ss; a 0.5 pF bypass on cascode_p changed nothing (42.0, 65.4, 47.0
+   ns); more tail or branch current took the ff gain to 63 to 65.6 dB or
+   the ff margin to 57 degrees. With Cs back at 0.5 pF (note 2.9) the same
+   OTA, with a 0.55 pF load of its own on OUT (note 2.10), settles in
+   34.6 ns at tt, 34.3 at ss and 30.5 at ff.
 
 2.8 Noise of the phi2 transfer
-   The estimate is 87 uV at tt against 60 uV. The folding current sinks give
-   about 60% of the transfer term; narrower sinks lowered the noise but took
-   the ff gain to 56.5 dB at OUT = 0.475 V. Not fixed yet.
+   The estimate was 87 uV at tt against 60 uV. The folding current sinks
+   gave about 60% of the transfer term; narrower sinks lowered the noise
+   but took the ff gain to 56.5 dB at OUT = 0.475 V. Two faults of the
+   estimate were found as well: the phi2 term read the voltage across Cf,
+   which counts the VG island's own parasitic (about 1.17 times high at
+   tt), and every cycle's variance was weighted by 2/N, which underweights
+   the OTA's flicker noise near 73 kHz by up to 58 times. Fix, in part:
+   both phases read the top-plate charge over Cs, the flicker part of the
+   phi2 term is weighted by the conversion's transfer, and the phi1 term
+   is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``). With
+   Cs = Cr = 1 pF the estimate was 46.9 uV at tt, 44.1 at ss and 49.7 at
+   ff (85 C), but the column could not settle that load at 20 MHz (note
+   2.9); at 0.5 pF it is 61.1, 57.3 and 64.7 uV. Still open.
+
+2.9 Column kick at 1 pF of Cs
+   Cs takes COL in phi1 from VREFN, so each sample pulls the column down by
+   Cs/(Cs + Ccol) of x, and the bench pixel's follower (20 uA, 2 pF line)
+   recovers with a time constant of about 22 ns, not the 5 ns planned.
+   What is left when phi1e falls is a gain error: 1.6% of 0.8 V at 10 MHz
+   with Cs = 1 pF (row ``col_settle``), and 8% at 20 MHz, where the
+   64+64 conversion at tt then read 51 against 56 and missed ``conv_20mhz``
+   by 5 counts against 2 (``signoff sim`` of ``conversion`` at tt, ss, ff
+   with two samples). Three units of Cs would cut the error by only a
+   quarter. Fix, for now: Cs back at 0.5 pF, where the row held before.
+   Open: the noise row needs about 1 pF, and a column that settles it,
+   for example a buffer that precharges Cs in the first part of phi1.
+
+2.10 Phase margin of phi2 at ff with 0.5 pF of Cs
+   With the lighter phi2 load the phi2 loop crossed at 53 MHz at ff with
+   58.4 degrees. Fix: the OTA's own load on OUT from 0.3 to 0.55 pF, for
+   61.4 degrees at ff and 70 or more at tt and ss (``ota_loop``).
 
 3 Logic
 =======
@@ -223,3 +275,18 @@ unless a note names the sign-off run inside ``.ci/run``.
    deck, rows ``decision_slips`` and ``wrong_decisions`` at every corner
    and sample; the remaining flips of default gear are open.
 
+4 Layout
+========
+
+4.1 Comparator slow at ss when drawn
+   The first drawing decided in 7.0 ns at ss against 5 ns (schematic 2.1
+   ns). The XA and XB tracks ran nearly the whole width of the StrongARM
+   row, since the cross-coupled PMOS gates sat at its ends, about 7.3 fF
+   each; and the preamp loads, drawn to the schematic's 140 um of the
+   generic poly model, extracted as the 0.35 um model, 22% higher, which
+   lifted PA and PB. An uneven first routing of XA and XB also made the
+   latch decide one way every cycle (20 wrong decisions at tt). Fix: the
+   schematic takes the 0.35 um model at 118 um; the latch pairs sit beside
+   the axis with XA and XB on short, equal tracks between VSS shields.
+   The extracted comparator now decides in 1.29, 3.99 and 0.79 ns at tt,
+   ss and ff with no wrong decision (``signoff run signoff/comparator.toml``).

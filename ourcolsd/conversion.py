@@ -10,10 +10,9 @@ from .counter import REPLAY, applied_decisions, count_at, crossings, decision_ch
 from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, worst_error
 from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
-INPUTS = 5
 GAP = 4
 TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq", "col", "phi1e"]
-SETTINGS = ["fclk_hz", "n_cycles", "t_warm", "n_period", "vdd_v"]
+SETTINGS = ["fclk_hz", "n_cycles", "n_inputs", "t_warm", "n_period", "vdd_v"]
 SAMPLE_EARLY = 5e-9
 COMPARATOR_SETTLE = 10e-9
 WINDOW_MARGIN = 1e-9
@@ -41,6 +40,9 @@ def measure(folder, program=REPLAY):
     traces = read_wrdata(folder / "conversion.dat", TRACES)
     period, cycles = 1 / settings["fclk_hz"], int(round(settings["n_cycles"]))
     length, warm, vdd = int(round(settings["n_period"])), settings["t_warm"], settings["vdd_v"]
+    inputs = int(round(settings["n_inputs"]))
+    if not 1 <= inputs <= 5:
+        raise BadInput(f"{inputs} inputs; the sequence holds 1 to 5")
     if length != 2 * cycles + GAP + 3:
         raise BadInput(f"a conversion of {length} cycles does not fit N = {cycles}")
     changes = replay(line_events(traces, vdd / 2), folder, program)
@@ -59,7 +61,7 @@ def measure(folder, program=REPLAY):
         return traces["col"].at(taken[0]) - traces["col"].at(begin)
 
     results = []
-    for index in range(INPUTS):
+    for index in range(inputs):
         start = warm + index * length * period
 
         def cycle(number):
@@ -82,7 +84,7 @@ def measure(folder, program=REPLAY):
             residue(cycle(2 * cycles + 6) - SAMPLE_EARLY), min(outs), max(outs), column))
     slips = decision_checks(traces["dec"], traces["phi2e"], traces["clearb"], traces["cmpq"], traces["strobe"],
                             vdd / 2, COMPARATOR_SETTLE, WINDOW_MARGIN)
-    if slips[2] < INPUTS * 2 * cycles:
+    if slips[2] < inputs * 2 * cycles:
         raise BadInput(f"only {slips[2]} decisions could be compared with the comparator's")
     return settings, cycles, results, slips, analysis_seconds(folder / "run.log")
 
@@ -123,7 +125,7 @@ def figures(cycles, results, slips):
 def run_figures(folder):
     settings, cycles, results, slips, seconds = measure(folder)
     found = figures(cycles, results, slips)
-    found["cpu_s_per_conversion"] = seconds / INPUTS
+    found["cpu_s_per_conversion"] = seconds / len(results)
     return found
 
 

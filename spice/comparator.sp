@@ -26,9 +26,11 @@ XMINN   PB      INN     PTAIL   PTAIL   sky130_fd_pr__pfet_01v8_lvt  w=12   l=1 
 
 * preamp loads
 * about 140 kOhm: 3.9 uA sets the outputs near 0.5 V; pole near 100 MHz,
-* settled long before the strobe
-XRA     PA      VSS     VSS             sky130_fd_pr__res_high_po    w=0.35 l=140
-XRB     PB      VSS     VSS             sky130_fd_pr__res_high_po    w=0.35 l=140
+* settled long before the strobe. The 0.35 um model is the one that the
+* layout extracts to: 1.11 kOhm/um and 0.59 kOhm a head, and the drawn
+* stripes add heads in series
+XRA     PA      VSS     VSS             sky130_fd_pr__res_high_po_0p35 w=0.35 l=118
+XRB     PB      VSS     VSS             sky130_fd_pr__res_high_po_0p35 w=0.35 l=118
 
 * strobe inverter
 * evaluate while STROBE is high: the PMOS tail and the resets take STROBEB

@@ -14,19 +14,15 @@
 * Units
 * ============================================================================
 
-* Cs, 4 units: kT/C of Cs + Cr near 100 uV a cycle at 85 C
+* Cs, 2 units
 XCS1 CST CSB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCS2 CST CSB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCS3 CST CSB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCS4 CST CSB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Cr, 4 units, matched to Cs
+* Cr, 2 units, matched to Cs
 XCR1 CRT CRB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCR2 CRT CRB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCR3 CRT CRB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCR4 CRT CRB sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Cf, 16 units, a = Cs/Cf = 0.25
+* Cf, 8 units, a = Cs/Cf = 0.25
 XCF1 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF2 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF3 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -35,40 +31,12 @@ XCF5 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF6 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF7 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF8 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF9 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF10 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF11 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF12 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF13 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF14 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF15 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCF16 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* dummies, ring of the 4 x 6 common-centroid array
+* dummies, ring of the common-centroid array
 XDM1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XDM2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XDM3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XDM4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM19 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM20 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM21 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * ============================================================================
 * Estimated plate parasitics
@@ -76,11 +44,11 @@ XDM24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * The kit model has none. Bottom plate: metal3 over field, about 6 fF a
 * unit with fringe; top plate: about 1 fF a unit of via and metal4 strap.
-CPCSB CSB VSS 24f
-CPCST CST VSS 4f
-CPCRB CRB VSS 24f
-CPCRT CRT VSS 4f
-CPCFA CFA VSS 96f
-CPCFB CFB VSS 16f
+CPCSB CSB VSS 12f
+CPCST CST VSS 2f
+CPCRB CRB VSS 12f
+CPCRT CRT VSS 2f
+CPCFA CFA VSS 48f
+CPCFB CFB VSS 8f
 
 .ends intcap

@@ -33,16 +33,18 @@ XM5  CRB  DACPB  VREFP VDDA sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32
 
 * precharge to VCM in phi1e, and whenever EN is low
 XM6  TOP  VCMON  VCM  VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* transfer into VG in enabled phi2e; small, as its drain loads VG
-XM7  TOP  VGON   VG   VSS  sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* transfer into VG in enabled phi2e; in series with Cs + Cr inside the
+* loop, lvt for its drive at VG = 0.7 V at ss, 1.62 V, -20 C
+XM7  TOP  VGON   VG   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * ============================================================================
 * Cf orientation, static on FLIP
 * ============================================================================
 
 * FLIP low: CFA on VG, CFB on OUT. FLIP high: the plates swap, so V becomes -V.
-XM8  CFA  FA     VG   VSS  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM9  CFB  FB     VG   VSS  sky130_fd_pr__nfet_01v8 w=6   l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* lvt, as XM7
+XM8  CFA  FA     VG   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM9  CFB  FB     VG   VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUT side TGs, wide: they sit in series with Cf inside the loop. lvt PMOS,
 * since a standard one nearly turns off near 0.95 V at ss, 1.62 V, -20 C.
@@ -60,7 +62,7 @@ XM15 CFA  RSTB   CFB  VDDA sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 
 * ============================================================================
 
 * Out of an enabled phi2e the hold and reset loops close with beta near 1
-* on a light OUT; 2 pF brings their crossover down to the phi2 one. Through
+* on a light OUT; 2 pF keeps their crossover below the phi2 one. Through
 * phi2e it floats on HOLD, so phi2 sees it only in series with about 50 fF.
 * Grounding HOLD kicks OUT by most of that phi2's step, so it waits for the
 * comparator's DONE: the strobe decides on the settled OUT, and the OTA

@@ -16,7 +16,7 @@ LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.055, 0.65), (1.05, 0.45), (1.05, 0.25)]
 
 
 def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0, slip=None,
-             dec_glitch=None, cmp_glitch=None, kick=None):
+             dec_glitch=None, cmp_glitch=None, kick=None, inputs=5):
     """A run folder as the deck leaves it, with chosen counts and residues.
 
     Each count is made of DEC high in its first enabled cycles; slip names a
@@ -28,13 +28,13 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
     """
     counts = counts or [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
     (folder / "run.log").write_text(
-        f"fclk_hz = {1 / PERIOD:.6e}\nn_cycles = {CYCLES}\nt_warm = {WARM:.6e}\n"
+        f"fclk_hz = {1 / PERIOD:.6e}\nn_cycles = {CYCLES}\nn_inputs = {inputs}\nt_warm = {WARM:.6e}\n"
         f"n_period = {LENGTH}\nvdd_v = 1.8\nTotal analysis time (seconds) = 50\n")
     rows = []
-    steps = int(round((WARM + 5 * LENGTH * PERIOD) / STEP))
+    steps = int(round((WARM + inputs * LENGTH * PERIOD) / STEP))
     for step in range(steps + 1):
         time = step * STEP
-        index = min(max(int((time - WARM) // (LENGTH * PERIOD)), 0), 4)
+        index = min(max(int((time - WARM) // (LENGTH * PERIOD)), 0), inputs - 1)
         cycle = (time - WARM - index * LENGTH * PERIOD) / PERIOD
         number, phi2 = int(cycle // 1), cycle % 1 >= 0.5
         latched, compared = int((cycle - 0.1) // 1), int((cycle - 0.05) // 1)
@@ -170,4 +170,21 @@ def test_missing_phi1e_fall_fails(tmp_path):
     data = tmp_path / "conversion.dat"
     rows = [row.split() for row in data.read_text().splitlines()]
     data.write_text("\n".join(" ".join(row[:-1] + ["0.0"]) for row in rows) + "\n")
+    assert conversion.main([str(tmp_path)]) != 0
+
+
+def test_one_input_run(tmp_path, capsys):
+    # the first input alone, equal levels, as the quick run makes it
+    make_run(tmp_path, inputs=1)
+    assert conversion.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["error_counts"] == "0"
+    assert "count_2" not in printed
+    assert float(printed["cpu_s_per_conversion"]) == pytest.approx(50)
+
+
+def test_input_count_out_of_range_fails(tmp_path):
+    make_run(tmp_path)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text().replace("n_inputs = 5", "n_inputs = 6"))
     assert conversion.main([str(tmp_path)]) != 0

@@ -56,6 +56,7 @@ It is the table `build/signoff/ourcolsd/spec/table.md` of one run,
 commit 2989aaa. "sample N" is a fixed-seed mismatch run. Noise is an
 estimate from `.noise`, since ngspice has no periodic noise analysis.
 
+<!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
@@ -92,6 +93,7 @@ estimate from `.noise`, since ngspice has no periodic noise analysis.
 | transistor counter after the first inversion, end of the gap | at least -65, at most -65 | -65 | count | tt sample 1 | -65 | -65 | met on the schematic |
 | transistor counter after the second inversion, 64 - 33 | at least 31, at most 31 | 31 | count | tt sample 1 | 31 | 31 | met on the schematic |
 | \|transistor count - applied decisions\|, power bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+<!-- end of table -->
 
 Rows not met, and the parts not built yet, are listed with their reasons in
 `signoff/pending`.
@@ -143,19 +145,27 @@ the project's sign-off tool. Only a SIGNOFF PASS verdict of `signoff run` is
 signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
-Run the five 64+64 conversions at typical, 10 MHz, and print the counts and
-the ideal counts (about 15 minutes):
+Run one 64+64 conversion at typical, 10 MHz, equal reset and signal
+levels of 1.05 V, and print its count and the ideal count (`count_1`,
+`ideal_1`; about 4 minutes):
 
-    make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7
+    make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7 --at inputs=1
+
+The rows printed after it are judged at the settings given, so the 20 MHz
+row is then read at 10 MHz. Without `--at inputs=1` the bench runs its five
+inputs across 0 to 0.8 V.
 
 Run the tests (logic benches in Icarus, then the measurement code; pytest
 is installed if it is missing):
 
     make test
 
-CI runs `.ci/run`, which builds from source, runs `make test`, runs
-`signoff run` on each configuration in `signoff/` and prints
-`signoff/pending`.
+CI runs `.ci/run`, which builds from source (the layouts too), runs
+`make test`, runs `signoff run` on each configuration in `signoff/` and
+prints `signoff/pending`. `signoff/comparator.toml` signs off the drawn
+comparator alone (DRC in KLayout and Magic, LVS, its rows on the extracted
+netlist). `make crossed` runs one bench a block at the crossed corners of
+`signoff/crossed/corners.toml`, outside CI.
 
 ## Tree
 
@@ -168,5 +178,6 @@ CI runs `.ci/run`, which builds from source, runs `make test`, runs
 | `ourcolsd/` | Python measurement code of the benches |
 | `tests/` | tests of the measurement code, planted faults |
 | `flow/` | netlist writer of the synthesised logic |
+| `layout/` | klayout.db scripts of the drawn blocks (comparator) |
 | `signoff/` | sign-off configuration, copy of the locked limits, pending list |
 | `doc/` | datasheet, design review, design failures |
