@@ -40,6 +40,11 @@ when the latched decision b is 1 (else VREFN), and the top plates go to VG,
 so V(k+1) = V(k) + a (x - b Vr) with x = COL - VREFN. In each enabled phi2
 the counter counts the decision that drives the DAC.
 
+Outside an enabled phi2 the OTA drives a 2 pF hold load on OUT, which keeps
+the hold and reset loops stable. The load floats through phi2 and is
+grounded again only once the comparator signals DONE, so the strobe decides
+on the OUT that phi2 left and the kick of the load comes after the decision.
+
 The cycle order of one conversion is given below. The sequencer levels
 change about 2 ns after the rising CLK edge.
 
@@ -166,26 +171,29 @@ size are beside the devices in the SPICE files.
      - Devices
    * - switch network
      - spice/switches.sp
-     - lvt input TG, NMOS to VREFN and VG, PMOS to VREFP, Cf flip and reset
-       TGs, 1.25 pF hold load on OUT outside phi2, local drivers
-     - 58 MOS, 5 MIM units
+     - lvt input TG, NMOS to VREFN, lvt NMOS to VG, PMOS to VREFP, Cf flip
+       and reset TGs, 2 pF hold load on OUT grounded after the comparator's
+       DONE, local drivers and the hold latch
+     - 64 MOS, 8 MIM units
    * - capacitors
      - spice/intcap.sp
      - Cs 2, Cr 2, Cf 8 units of 250 fF, 4 dummies
      - 16 MIM units
    * - OTA
      - spice/ota.sp
-     - folded cascode, lvt PMOS input pair with cascodes, gain-boosted PMOS
-       output cascode
-     - 24 MOS
+     - folded cascode, lvt PMOS input pair with cascodes, NMOS and PMOS
+       output cascodes on bypassed bias lines, 0.55 pF on OUT; 96 uA tail,
+       154 uA in all at tt
+     - 22 MOS, 3 MIM
    * - bias
      - spice/bias.sp
      - constant-gm with res_high_po, start-up, two 5 uA outputs
      - 9 MOS, 1 resistor
    * - comparator
      - spice/comparator.sp
-     - resistor-loaded preamp, PMOS StrongARM, NAND SR latch
-     - 29 MOS, 2 resistors
+     - resistor-loaded preamp, PMOS StrongARM, NAND SR latch, DONE gate;
+       drawn (section 7)
+     - 33 MOS, 2 resistors
    * - column logic
      - rtl/column_logic.sv
      - decision latch, DAC select, 12-bit ripple counter with bit inversion
@@ -494,7 +502,117 @@ integrated, since ngspice has no periodic noise analysis.
 
 .. end of table
 
-6 Plots
+6 Crossed corners
+=================
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow, outside CI, by ``make crossed`` on the
+circuits of commit 49160e0 (schematic, no mismatch except the counter's
+two samples). The corners are ss at 1.62 V and 85 C (ss hot), ff at 1.98 V
+and -20 C (ff cold), ff at 1.62 V and 85 C (ff low hot), and the passives
+against the transistors: ss with low resistors and capacitors (ss, low RC)
+and ff with high ones (ff, high RC). Noise is read at 85 C at every
+crossing, as its row asks. The figures are listed below; those outside the
+row's limit are marked with an asterisk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss hot
+     - ff cold
+     - ff low hot
+     - ss, low RC
+     - ff, high RC
+   * - settling, ns
+     - at most 40
+     - 41.5*
+     - 27.3
+     - 33.1
+     - 20.5
+     - 52.0*
+   * - OTA gain, dB
+     - at least 66
+     - 65.9*
+     - 69.4
+     - 57.9*
+     - 67.2
+     - 67.2
+   * - phase margin, deg
+     - at least 60
+     - 69.9
+     - 68.1
+     - 60.3
+     - 69.2
+     - 65.9
+   * - noise at 85 C, uV (estimate)
+     - at most 60
+     - 53.9
+     - 61.0*
+     - 60.9*
+     - 59.7
+     - 55.2
+   * - bias start-up, us
+     - at most 5
+     - 0.91
+     - 0.78
+     - 0.89
+     - 0.98
+     - 0.74
+   * - comparator decision, ns
+     - at most 5
+     - 1.01
+     - 0.40
+     - 0.61
+     - 1.29
+     - 0.41
+   * - comparator wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - phase gap, ns
+     - 1 to 3
+     - 2.22 to 2.31
+     - 1.06 to 1.11
+     - 1.58 to 1.65
+     - 2.44 to 2.67
+     - 1.12 to 1.15
+   * - transistor counter, 64 / -65 / 31
+     - exact
+     - right
+     - right
+     - right
+     - right
+     - right
+
+The OTA loses gain at ff with 1.62 V and 85 C (57.9 dB at OUT = 0.475 V)
+and just under the limit at ss and 85 C, and settling is slow at ff with
+high capacitors and at ss and 85 C. Ff cold reads like ff at 85 C for
+noise, whose row sets the temperature; the noise row is missed at the
+locked corners too. These cases are listed in ``signoff/pending``; the
+locked corners stay as they are.
+
+7 Layout
+========
+
+The comparator is drawn by ``layout/comparator.py`` (klayout.db), mirror
+symmetric about its vertical axis: the preamp pair and the StrongARM pairs
+beside the axis with end dummies, the two load resistors as mirrored
+stripes of the 0.35 um poly model with dummy stripes, and the latch nodes
+on short, equal tracks between VSS shields. It measures 1293 um2 and
+passes KLayout's and Magic's DRC, LVS and its rows on the extracted
+netlist (``signoff run signoff/comparator.toml``): it decides 1 mV in 1.29,
+3.99 and 0.79 ns at tt, ss and ff with no wrong decision, against 0.62,
+1.53 and 0.40 ns on the schematic. The channel's rows still use the
+schematic until the OTA and the capacitor array are drawn.
+
+.. image:: comparator_layout.png
+
+8 Plots
 =======
 
 The plot below shows the residue V = OUT - VG at the end of each cycle and
@@ -507,7 +625,7 @@ gate-level netlist; that input counted 28 against an ideal of 29.
 
 .. image:: conversion.png
 
-7 Open items
+9 Open items
 ============
 
 Rows not met and parts not built are listed in ``signoff/pending`` with
