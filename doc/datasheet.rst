@@ -208,14 +208,21 @@ size are beside the devices in the SPICE files.
 
 The figures below come from the schematic with junction areas and estimated
 wire loads, in one run: ``signoff run signoff/ourcolsd.toml`` inside
-``.ci/run`` on a clean clone of commit 2989aaa. Corners: tt 1.8 V 27 C; ss
+``.ci/run`` on a clean clone of commit 49160e0. Corners: tt 1.8 V 27 C; ss
 1.62 V -20 C with high resistors and capacitors; ff 1.98 V 85 C with low
 ones; "sample N" is a fixed-seed mismatch run at that corner. The table is
 the run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an
 estimate from ``.noise``: each phase's network is held static and its noise
-integrated, since ngspice has no periodic noise analysis.
+integrated, since ngspice has no periodic noise analysis. Both phases read
+the charge that the top plates carry when their early switch opens, over
+Cs; the white part of each cycle weighs 2/N, and the phi2 term's flicker
+part below fclk/2 is weighted by the conversion's own transfer. The phi1
+term is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``).
+The comparator is also signed off alone on its extracted layout in the
+same CI (section 7).
 
 .. table from doc/tables.py
+
 .. list-table::
    :header-rows: 1
 
@@ -229,20 +236,20 @@ integrated, since ngspice has no periodic noise analysis.
      - Status
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical
      - at most 1
-     - 1
+     - 0
      - count
      - tt
-     - 1
-     - 1
+     - 0
+     - 0
      - met on the schematic
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch
      - at most 2
-     - 4
+     - 1
      - count
      - ss sample 2
      - 0
-     - 4
-     - missed on the schematic
+     - 1
+     - met on the schematic
    * - 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical
      - at most 2
      - 2
@@ -253,59 +260,59 @@ integrated, since ngspice has no periodic noise analysis.
      - met on the schematic (stretch)
    * - residual offset after CDS, no trim, reported
      - no limit
-     - 713.01
+     - 768.43
      - uV
      - tt
-     - 713.01
-     - 713.01
+     - 768.43
+     - 768.43
      - measured on the schematic (stretch)
    * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 254.08
+     - 323.3
      - uW
      - tt
-     - 254.08
-     - 254.08
+     - 323.3
+     - 323.3
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 59.25
+     - 34.616
      - ns
-     - ss
-     - 23.816
-     - 59.25
-     - missed on the schematic
+     - tt
+     - 30.544
+     - 34.616
+     - met on the schematic
    * - OTA DC gain, least over the integrator output swing
      - at least 66
-     - 67.101
+     - 66.112
      - dB
      - ff
-     - 67.101
-     - 71.733
+     - 66.112
+     - 68.97
      - met on the schematic
    * - OTA phase margin in the integrating configuration
      - at least 60
-     - 63.102
+     - 61.395
      - deg
      - ff
-     - 63.102
-     - 68.853
+     - 61.395
+     - 73.287
      - met on the schematic
    * - input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded
      - at most 60
-     - 91.249
+     - 60.951
      - uV
      - ff temp=85
-     - 73.985
-     - 91.249
+     - 53.913
+     - 60.951
      - missed on the schematic
    * - constant-gm bias start-up from a 1 us supply ramp to 90% of its current
      - at most 5
-     - 0.94863
+     - 0.94857
      - us
      - ss
-     - 0.76194
-     - 0.94863
+     - 0.76096
+     - 0.94857
      - met on the schematic
    * - model INL over the 10-bit, 1024+1024-cycle conversion
      - at most 1
@@ -373,11 +380,11 @@ integrated, since ngspice has no periodic noise analysis.
      - not measured
    * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 7.1235
+     - 6.6147
      - %
      - ff sample 1
-     - 3.4415
-     - 7.1235
+     - 1.7121
+     - 6.6147
      - missed on the schematic
    * - count against the applied decisions, worst input
      - at most 0
@@ -389,11 +396,11 @@ integrated, since ngspice has no periodic noise analysis.
      - met on the schematic
    * - edges of DEC within 1 ns of phi2e high
      - at most 0
-     - 1
+     - 3
      - count
-     - ff sample 2
+     - ff sample 3
      - 0
-     - 1
+     - 3
      - missed on the schematic
    * - DEC in phi2 against the comparator 10 ns after its strobe
      - at most 0
@@ -405,20 +412,20 @@ integrated, since ngspice has no periodic noise analysis.
      - met on the schematic
    * - least OUT at the end of an enabled phi2
      - at least 0.475
-     - 0.41118
+     - 0.4694
      - V
      - ss sample 2
-     - 0.41118
-     - 0.52742
+     - 0.4694
+     - 0.49013
      - missed on the schematic
    * - greatest OUT at the end of an enabled phi2
      - at most 0.925
-     - 1.1186
+     - 0.91088
      - V
-     - ss sample 2
-     - 0.917
-     - 1.1186
-     - missed on the schematic
+     - ff sample 1
+     - 0.8977
+     - 0.91088
+     - met on the schematic
    * - least unloaded column level of the inputs
      - at least 0.2
      - 0.25
@@ -435,13 +442,29 @@ integrated, since ngspice has no periodic noise analysis.
      - 1.055
      - 1.055
      - met on the schematic
+   * - phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors
+     - at least 0.8, at most 1.2
+     - 0.86411
+     - ratio
+     - ss temp=85
+     - 0.86411
+     - 0.98884
+     - met on the schematic
+   * - \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample
+     - at most 0.05
+     - 1.012
+     - %
+     - ss sample 2
+     - 0.52006
+     - 1.012
+     - missed on the schematic
    * - comparator decision on 1 mV after the strobe
      - at most 5
-     - 1.986
+     - 1.528
      - ns
      - ss
-     - 0.378
-     - 1.986
+     - 0.396
+     - 1.528
      - met on the schematic
    * - wrong comparator decisions on +-1 mV at three common modes
      - at most 0
@@ -621,7 +644,7 @@ the counter value through the third input of the conversion bench (reset
 66, and the count is inverted at each EN fall. It was made by
 ``doc/plots.py`` from the tt run of the conversion bench in the same
 sign-off run, on the schematic, with the counter replayed on its
-gate-level netlist; that input counted 28 against an ideal of 29.
+gate-level netlist; that input counted 29 against an ideal of 29.
 
 .. image:: conversion.png
 
@@ -631,16 +654,19 @@ gate-level netlist; that input counted 28 against an ideal of 29.
 Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
-The channel converts at typical within one count of the ideal count, and
-the counter equals the applied decisions at every corner and sample. Over
-corners and mismatch one ss sample misses by 4 counts against 2. The hold
-load that gives the OTA its margin in phi1 hold and reset kicks OUT just
-before the strobe, so OUT leaves the 0.475 to 0.925 V swing (design
-failures, note 2.5). Settling at ss (note 2.7), the noise estimate (note
-2.8) and the flip error over corners are missed. Under gear the decision
-latch can flip inside one time step at a CLK edge at ff (note 3.10); no
-such flip has changed an applied decision. A conversion costs more than
-the 100 s of one core budgeted, and the per-column logic is 502
-transistors against a budget of 400. The real-number model, the global
-sequencer, the OpenROAD flow and the layouts of the OTA, comparator and
-capacitor array are not built yet.
+The channel converts within one count of the ideal count at tt, ss and ff
+with three mismatch samples each, and within two at 20 MHz; the counter
+equals the applied decisions in every run. The noise estimate misses 60 uV
+at ff (61.0 uV), and with Cs at 1 pF, which meets it, the bench column
+cannot settle the kick of Cs at 20 MHz (design failures, note 2.9). The
+column's settling error at the end of phi1 is 0.5 to 1.0% of full scale
+against the plan's 0.05%, a gain error of the same size. OUT reaches
+0.469 V in one ss sample against 0.475 V, and the flip leaves up to 6.6%
+of a Vr at ff against 5%. Under gear the decision latch can flip inside
+one time step at a CLK edge at ff (note 3.10); no such flip has changed an
+applied decision. At the crossed corners the OTA gain falls to 57.9 dB at
+ff with 1.62 V and 85 C, and settling is slow with high capacitors at ff
+(section 6). A conversion costs more than the 100 s of one core budgeted,
+and the per-column logic is 502 transistors against a budget of 400. The
+real-number model, the global sequencer, the OpenROAD flow and the layouts
+of the OTA and the capacitor array are not built yet.

@@ -125,7 +125,8 @@ and the test or run that covers it. Results are kept in section 3.
 
 The first channel was read against the specification and the plan, with
 new runs of the conversion, noise and counter at tt. The table below keeps
-its findings (R11 to R17) and those on the changed plan (R18 to R22).
+its findings (R11 to R17), those on the changed plan (R18 to R22) and one
+found in this design (P1).
 
 .. list-table::
    :header-rows: 1
@@ -222,12 +223,22 @@ its findings (R11 to R17) and those on the changed plan (R18 to R22).
      - The ``power`` bench runs every block and all the logic as
        transistors and prints the counter's error.
      - row ``power_counter``; the recorded all-transistor run.
+   * - P1
+     - Found in this design: the plan's column time constant of about 5 ns
+       does not hold for the bench pixel (native follower at 20 uA, 2 pF
+       line); about 22 ns was measured. The column error left at the end
+       of phi1 is a gain error: 0.5 to 1.0% of full scale at Cs = 0.5 pF,
+       1.6% at 1 pF, where the 20 MHz conversion missed by 5 counts.
+     - serious
+     - Cs stays at 0.5 pF for now (open); a column that settles 1 pF, for
+       example a buffer that precharges Cs early in phi1.
+     - row ``col_settle`` at every corner and sample; ``conv_20mhz``.
 
 3 Results
 =========
 
 The results below are from the sign-off run inside ``.ci/run`` on a clean
-clone of commit 2989aaa (schematic) and from ``make test`` in the same run,
+clone of commit 49160e0 (schematic) and from ``make test`` in the same run,
 unless a row names another run.
 
 .. list-table::
@@ -241,10 +252,10 @@ unless a row names another run.
        mismatch sample, inside the 0.20 to 1.10 V window: ``col_min`` and
        ``col_max`` met.
    * - R2
-     - OUT at the end of the enabled phi2s spans 0.411 V to 1.119 V (both ss
-       sample 2): ``out_min`` and ``out_max`` missed. The cause is the
-       hold-load kick just before the strobe (design failures, note 2.5),
-       not the first signal phi2; open in ``signoff/pending``.
+     - OUT at the end of the enabled phi2s spans 0.469 V (ss sample 2) to
+       0.912 V; ``out_max`` met, ``out_min`` missed in two mismatch samples
+       (0.469 and 0.4749 V) and open in ``signoff/pending``. The first
+       signal phi2 stays in the swing.
    * - R3
      - ``make test``: 405455 checks of count against applied decisions with 0
        failures, reset test 0 unknown outputs. The conversion bench's
@@ -253,23 +264,24 @@ unless a row names another run.
    * - R4
      - ``tests/test_ideal.py`` passes with +5, -5, +0.3 and -0.3 mV.
    * - R5
-     - Least phase margin over phi2, hold and reset 63.1 deg at ff, up to
-       68.9 deg over the corners (``ota_loop``): met.
+     - Least phase margin over phi2, hold and reset 61.4 deg at ff, up to
+       73.3 deg over the corners (``ota_loop``): met.
    * - R6
-     - 160 to 175 s of one core a 64+64 conversion against 100 s (open);
+     - 149 to 180 s of one core a 64+64 conversion against 100 s (open);
        column logic 502 transistors against 400 (open); the whole
-       ``.ci/run`` took 2875 s and 186.8 CPU-minutes.
+       ``.ci/run`` took 2846 s and 182.5 CPU-minutes.
    * - R7
-     - Settling 59.3 ns at ss against 40; open.
+     - Settling 30.5 to 34.6 ns over tt, ss and ff against 40: met.
    * - R8
      - Gap 1.12 ns at ff to 2.67 ns at ss (``phases``): met.
    * - R9
-     - Noise estimate 74 to 91 uV (worst ff) at 85 C against 60; open.
+     - Noise estimate 53.9 to 61.0 uV (worst ff) at 85 C against 60; open
+       (see R14).
    * - R10
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 3.4 to 7.1% of a Vr against 5; open. A dead flip gives
+     - ``flip_error`` 1.7 to 6.6% of a Vr against 5; open. A dead flip gives
        more than 100%.
    * - S2
      - FLIP is a level in the benches and the switch network; the
@@ -286,26 +298,42 @@ unless a row names another run.
      - See R6; the conversion budget stays open with three recorded
        attempts (``signoff/pending``).
    * - R13
-     - Open (R2).
+     - OUT stays in 0.475 to 0.925 V in seven of nine runs, against 0.405
+       to 1.128 V before; 0.469 V at ss sample 2 (R2). ``wrong_decisions``
+       0 everywhere. Counts within one of ideal at every corner and sample
+       (``conv_corners`` met).
    * - R14
-     - Open (R9).
+     - Estimate by top-plate charge in both phases, ``noise_ktc`` 0.86 to
+       0.99 at 85 C (met). 57.5, 53.9 and 61.0 uV at tt, ss and ff with
+       Cs = 0.5 pF; 46.9, 44.1 and 49.7 uV with Cs = 1 pF in a design run
+       (``signoff sim`` of ``noise``), which missed the 20 MHz stretch row
+       through the column kick (design failures, note 2.9). Open.
    * - R15
-     - Open (R7).
+     - The booster's 40 to 50 ns recovery was the tail; with it removed
+       and the VG switches lvt, settling 30.5 to 34.6 ns (R7). Met.
    * - R16
      - Open (S1).
    * - R17
      - Review wording names no people; the offset is printed only from a
        conversion whose counter check passes; notes 1.3 and 3.5 corrected.
    * - R18
-     - ``.ci/run`` prints its CPU total: 186.8 CPU-minutes.
+     - ``.ci/run`` prints its CPU total: 182.5 CPU-minutes for commit
+       49160e0, 167.3 for commit 25aaf4f.
    * - R19
      - ``logic_check`` runs the long-carry pattern at 40 MHz without the
        phase generator, which the ``phases`` bench holds; see R6 for its CPU.
    * - R20
-     - Power 254 uW at tt with every block and all the logic as
-       transistors (row ``power``); the capacitor scale is not changed yet.
+     - Power 323.3 uW at tt with every block and all the logic as
+       transistors and Cs = 0.5 pF (row ``power``); 327.3 uW with Cs = 1 pF
+       in a design run (``signoff sim`` of ``power``).
    * - R21
-     - Open.
+     - The noise bench prints the flicker part (about 15 uV) and the
+       broadband part; a linear grid of 5000 points to fclk/2, with
+       |H|^2 checked to average 2/N.
    * - R22
      - Row ``power_counter`` met at tt; the recorded all-transistor run is
        in R11.
+   * - P1
+     - ``col_settle`` 0.52 to 1.01% of 0.8 V against 0.05 (worst ss sample
+       2); 3.7% at tt and 20 MHz, where the conversion holds 2 counts.
+       Open.

@@ -159,7 +159,8 @@ unless a note names the sign-off run inside ``.ci/run``.
    is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``). With
    Cs = Cr = 1 pF the estimate was 46.9 uV at tt, 44.1 at ss and 49.7 at
    ff (85 C), but the column could not settle that load at 20 MHz (note
-   2.9); at 0.5 pF it is 61.1, 57.3 and 64.7 uV. Still open.
+   2.9); at 0.5 pF, with the OTA's 0.55 pF load on OUT (note 2.10), it is
+   57.5, 53.9 and 61.0 uV (CI run of commit 49160e0). Still open.
 
 2.9 Column kick at 1 pF of Cs
    Cs takes COL in phi1 from VREFN, so each sample pulls the column down by
@@ -169,10 +170,14 @@ unless a note names the sign-off run inside ``.ci/run``.
    with Cs = 1 pF (row ``col_settle``), and 8% at 20 MHz, where the
    64+64 conversion at tt then read 51 against 56 and missed ``conv_20mhz``
    by 5 counts against 2 (``signoff sim`` of ``conversion`` at tt, ss, ff
-   with two samples). Three units of Cs would cut the error by only a
-   quarter. Fix, for now: Cs back at 0.5 pF, where the row held before.
-   Open: the noise row needs about 1 pF, and a column that settles it,
+   with two samples); the 10 MHz rows held within one count. Three units
+   of Cs would cut the error by only a quarter. Cs went back to 0.5 pF,
+   where the 20 MHz conversion holds 2 counts and the column error is 0.5
+   to 1.0%; the noise estimate then misses at ff by 1 uV. The 20 MHz row is
+   a stretch row, which gates nothing, and the noise row binds, so this
+   choice is to be revisited: Cs at 1 pF with a column that settles it,
    for example a buffer that precharges Cs in the first part of phi1.
+   Open.
 
 2.10 Phase margin of phi2 at ff with 0.5 pF of Cs
    With the lighter phi2 load the phi2 loop crossed at 53 MHz at ff with

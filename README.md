@@ -42,33 +42,38 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The channel converts at typical: at tt the five 64+64 conversions land
-within one count of the ideal count, and the counter equals the decisions
-that the DAC applied in every run. It is not signed off yet: the rows over
-corners and mismatch, settling, noise, the flip, the OUT swing and the
-decision latch's flips under gear are open, and the model, the sequencer,
-the flow and the layouts are not built.
+The channel converts within one count of the ideal count at tt, ss and ff
+with three mismatch samples each, and within two at 20 MHz; the counter
+equals the decisions that the DAC applied in every run. Settling, gain,
+phase margin, start-up and power are met at every corner they name. It is not signed
+off yet: the noise estimate misses 60 uV at ff, the design's own rows on
+the flip, the OUT swing, the column's settling and the decision latch's
+flips under gear are open, and the model, the sequencer, the flow and the
+layouts of the OTA and the capacitor array are not built. The comparator
+is drawn and signed off alone (`signoff/comparator.toml`, SIGNOFF PASS on
+its extracted layout).
 
 The table below gives the rows of the sign-off configuration
-`signoff/ourcolsd.toml`, all from the schematic (no layout is drawn yet).
-It is the table `build/signoff/ourcolsd/spec/table.md` of one run,
-`signoff run signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of
-commit 2989aaa. "sample N" is a fixed-seed mismatch run. Noise is an
-estimate from `.noise`, since ngspice has no periodic noise analysis.
+`signoff/ourcolsd.toml`, all from the schematic (the channel does not take
+the comparator's layout yet). It is the table
+`build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
+signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit 49160e0.
+"sample N" is a fixed-seed mismatch run. Noise is an estimate from
+`.noise`, since ngspice has no periodic noise analysis.
 
 <!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
-| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 4 | count | ss sample 2 | 0 | 4 | missed on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 0 | count | tt | 0 | 0 | met on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 1 | count | ss sample 2 | 0 | 1 | met on the schematic |
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
-| residual offset after CDS, no trim, reported | no limit | 713.01 | uV | tt | 713.01 | 713.01 | measured on the schematic (stretch) |
-| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 254.08 | uW | tt | 254.08 | 254.08 | met on the schematic |
-| integrator settling to 0.1% of its largest step | at most 40 | 59.25 | ns | ss | 23.816 | 59.25 | missed on the schematic |
-| OTA DC gain, least over the integrator output swing | at least 66 | 67.101 | dB | ff | 67.101 | 71.733 | met on the schematic |
-| OTA phase margin in the integrating configuration | at least 60 | 63.102 | deg | ff | 63.102 | 68.853 | met on the schematic |
-| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 91.249 | uV | ff temp=85 | 73.985 | 91.249 | missed on the schematic |
-| constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94863 | us | ss | 0.76194 | 0.94863 | met on the schematic |
+| residual offset after CDS, no trim, reported | no limit | 768.43 | uV | tt | 768.43 | 768.43 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 323.3 | uW | tt | 323.3 | 323.3 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 34.616 | ns | tt | 30.544 | 34.616 | met on the schematic |
+| OTA DC gain, least over the integrator output swing | at least 66 | 66.112 | dB | ff | 66.112 | 68.97 | met on the schematic |
+| OTA phase margin in the integrating configuration | at least 60 | 61.395 | deg | ff | 61.395 | 73.287 | met on the schematic |
+| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 60.951 | uV | ff temp=85 | 53.913 | 60.951 | missed on the schematic |
+| constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94857 | us | ss | 0.76096 | 0.94857 | met on the schematic |
 | model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 |  | LSB |  |  |  | not measured |
 | model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 |  | count |  |  |  | not measured |
 | self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  |  | not measured |
@@ -77,15 +82,17 @@ estimate from `.noise`, since ngspice has no periodic noise analysis.
 | stock OpenROAD flow, routing violations | at most 0 |  | count |  |  |  | not measured |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 7.1235 | % | ff sample 1 | 3.4415 | 7.1235 | missed on the schematic |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 6.6147 | % | ff sample 1 | 1.7121 | 6.6147 | missed on the schematic |
 | count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| edges of DEC within 1 ns of phi2e high | at most 0 | 1 | count | ff sample 2 | 0 | 1 | missed on the schematic |
+| edges of DEC within 1 ns of phi2e high | at most 0 | 3 | count | ff sample 3 | 0 | 3 | missed on the schematic |
 | DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| least OUT at the end of an enabled phi2 | at least 0.475 | 0.41118 | V | ss sample 2 | 0.41118 | 0.52742 | missed on the schematic |
-| greatest OUT at the end of an enabled phi2 | at most 0.925 | 1.1186 | V | ss sample 2 | 0.917 | 1.1186 | missed on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.4694 | V | ss sample 2 | 0.4694 | 0.49013 | missed on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.91088 | V | ff sample 1 | 0.8977 | 0.91088 | met on the schematic |
 | least unloaded column level of the inputs | at least 0.2 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
 | greatest unloaded column level of the inputs | at most 1.1 | 1.055 | V | tt sample 1 | 1.055 | 1.055 | met on the schematic |
-| comparator decision on 1 mV after the strobe | at most 5 | 1.986 | ns | ss | 0.378 | 1.986 | met on the schematic |
+| phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.86411 | ratio | ss temp=85 | 0.86411 | 0.98884 | met on the schematic |
+| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.012 | % | ss sample 2 | 0.52006 | 1.012 | missed on the schematic |
+| comparator decision on 1 mV after the strobe | at most 5 | 1.528 | ns | ss | 0.396 | 1.528 | met on the schematic |
 | wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | least non-overlap gap between phi1 and phi2 | at least 1 | 1.1226 | ns | ff | 1.1226 | 2.4442 | met on the schematic |
 | greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.6673 | ns | ss | 1.1524 | 2.6673 | met on the schematic |
@@ -121,21 +128,22 @@ to the comparator's decision.
 
 ## CPU time
 
-A 64+64 conversion cost 160 to 175 s of one core over the ten
-10 MHz conversion runs of the sign-off run above, against a budget of 100 s
-on an idle machine, so that budget is open (`signoff/pending`). The figure
-is `cpu_s_per_conversion` of the conversion bench, ngspice's analysis time
-over the five conversions, taken with four runs sharing the 8-core machine.
-Runs of the same deck by `signoff sim` on this machine, outside CI, took
-125 to 145 s with five or six runs sharing it and 255 to 290 s with eleven
-or more (schematic). The conversion deck holds 280 MOS (120 in the
-analog blocks, 116 in the phase generator and 44 in the column front); the
-counter's 458 run in the replay. In the same run a `logic_check` run took
-111 to 165 s and the `power` run 393 s. The all-transistor
-conversion (`make conversion-transistors`, ff, gear with `trtol=1`) took
-1327 s a conversion. The whole `.ci/run` took 2875 s of wall time and
-186.8 CPU-minutes (user plus system, printed at its end) on the 8-core
-machine, with `signoff run` on four cores.
+A 64+64 conversion cost 149 to 180 s of one core over the ten 10 MHz
+conversion runs of the sign-off run above, against a budget of 100 s on an
+idle machine, so that budget is open (`signoff/pending`). The figure is
+`cpu_s_per_conversion` of the conversion bench, ngspice's analysis time
+over its conversions, taken with four runs sharing the 8-core machine. A
+single conversion by the first command below took 215 s of analysis and
+3 min 39 s of wall time with eight other runs on the machine (schematic).
+The conversion deck holds 288 MOS (128 in the analog blocks, 116 in the
+phase generator and 44 in the column front); the counter's 458 run in the
+replay. The all-transistor conversion (`make conversion-transistors`, ff,
+gear with `trtol=1`) took 1327 s a conversion in an earlier design. The
+whole `.ci/run` of commit 49160e0 took 2846 s of wall time and 182.5
+CPU-minutes (user plus system, printed at its end) on the 8-core machine,
+with `signoff run` on four cores; that of commit 25aaf4f, which gave the
+same figures and SIGNOFF OPEN with the planted fault caught, took 2631 s
+and 167.3 CPU-minutes.
 
 ## Fresh machine
 
@@ -179,5 +187,5 @@ netlist). `make crossed` runs one bench a block at the crossed corners of
 | `tests/` | tests of the measurement code, planted faults |
 | `flow/` | netlist writer of the synthesised logic |
 | `layout/` | klayout.db scripts of the drawn blocks (comparator) |
-| `signoff/` | sign-off configuration, copy of the locked limits, pending list |
+| `signoff/` | sign-off configurations (channel, comparator; crossed corners under `crossed/`), copy of the locked limits, pending list |
 | `doc/` | datasheet, design review, design failures |
