@@ -183,7 +183,7 @@ size are beside the devices in the SPICE files.
      - spice/ota.sp
      - folded cascode, lvt PMOS input pair with cascodes, NMOS and PMOS
        output cascodes on bypassed bias lines, 0.55 pF on OUT; 96 uA tail,
-       154 uA in all at tt
+       154 uA in all at tt (``ota_gain``, schematic, CI run of 49160e0)
      - 22 MOS, 3 MIM
    * - bias
      - spice/bias.sp
@@ -628,9 +628,10 @@ beside the axis with end dummies, the two load resistors as mirrored
 stripes of the 0.35 um poly model with dummy stripes, and the latch nodes
 on short, equal tracks between VSS shields. It measures 1293 um2 and
 passes KLayout's and Magic's DRC, LVS and its rows on the extracted
-netlist (``signoff run signoff/comparator.toml``): it decides 1 mV in 1.29,
+netlist (``signoff run signoff/comparator.toml`` in the CI run of commit
+49160e0, extracted layout): it decides 1 mV in 1.29,
 3.99 and 0.79 ns at tt, ss and ff with no wrong decision, against 0.62,
-1.53 and 0.40 ns on the schematic. The channel's rows still use the
+1.53 and 0.40 ns on the schematic (``signoff sim`` of ``comparator``). The channel's rows still use the
 schematic until the OTA and the capacitor array are drawn.
 
 .. image:: comparator_layout.png

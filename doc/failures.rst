@@ -77,6 +77,16 @@ unless a note names the sign-off run inside ``.ci/run``.
    gate-level netlist on the recorded lines after the run, with the pin
    loads of the stages left on those lines.
 
+1.10 Planted OTA fault stopped applying
+   The CI run of commit 49160e0 ended FAIL: the patch of the planted OTA
+   fault still named the old OTA's lines, so it no longer applied, and the
+   out_min row missed in two samples had no pending row. Cause: the OTA
+   was redrawn without rebuilding its fault, and the pending list was
+   written from design runs before the sign-off run. Fix: the patch moves
+   the same gate on the new OTA (gain 49.2 dB at ss when applied, caught
+   in the CI run of commit 25aaf4f), and the pending list is written from
+   the sign-off run.
+
 2 Circuits
 ==========
 
@@ -144,7 +154,8 @@ unless a note names the sign-off run inside ``.ci/run``.
    ns); more tail or branch current took the ff gain to 63 to 65.6 dB or
    the ff margin to 57 degrees. With Cs back at 0.5 pF (note 2.9) the same
    OTA, with a 0.55 pF load of its own on OUT (note 2.10), settles in
-   34.6 ns at tt, 34.3 at ss and 30.5 at ff.
+   34.6 ns at tt, 34.3 at ss and 30.5 at ff (schematic, CI run of commit
+   49160e0).
 
 2.8 Noise of the phi2 transfer
    The estimate was 87 uV at tt against 60 uV. The folding current sinks
@@ -182,7 +193,8 @@ unless a note names the sign-off run inside ``.ci/run``.
 2.10 Phase margin of phi2 at ff with 0.5 pF of Cs
    With the lighter phi2 load the phi2 loop crossed at 53 MHz at ff with
    58.4 degrees. Fix: the OTA's own load on OUT from 0.3 to 0.55 pF, for
-   61.4 degrees at ff and 70 or more at tt and ss (``ota_loop``).
+   61.4 degrees at ff and 70 or more at tt and ss (``ota_loop``, schematic,
+   CI run of commit 49160e0).
 
 3 Logic
 =======
@@ -294,4 +306,5 @@ unless a note names the sign-off run inside ``.ci/run``.
    schematic takes the 0.35 um model at 118 um; the latch pairs sit beside
    the axis with XA and XB on short, equal tracks between VSS shields.
    The extracted comparator now decides in 1.29, 3.99 and 0.79 ns at tt,
-   ss and ff with no wrong decision (``signoff run signoff/comparator.toml``).
+   ss and ff with no wrong decision (``signoff run signoff/comparator.toml``
+   on the extracted layout, CI run of commit 49160e0).
