@@ -29,11 +29,11 @@ SOURCE_phase_gen      := rtl/phase_gen.sv
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout clean
+.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: logic replay layout
+all: logic replay layout merged
 
 # ----------------------------------------------------------------------------
 # Synthesis to sky130_fd_sc_hd
@@ -112,7 +112,7 @@ test: logic replay tb
 # the counts are printed by sample
 TRANSISTOR_RUN := build/conversion_transistors
 
-conversion-transistors: logic
+conversion-transistors: logic layout merged
 	signoff sim signoff/ourcolsd.toml conversion_transistors --corner ff --samples 2 \
 	  --at ncycles=64 --at inputs=5 -j 2 --out $(TRANSISTOR_RUN); status=$$?; \
 	for run in $(TRANSISTOR_RUN)/spec/conversion_transistors/*/; do \
@@ -128,7 +128,7 @@ CROSSED_CORNERS := ss_hot,ff_cold,ff_low_hot,ss_passives_low,ff_passives_high
 CROSSED_BENCHES := settling ota_gain ota_loop noise startup comparator phases
 
 # the counter's rows hold mismatch samples, so logic_check runs two of them
-crossed: logic
+crossed: logic layout merged
 	status=0; for bench in $(CROSSED_BENCHES); do \
 	  signoff sim signoff/crossed/corners.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 \
 	    -j 3 --out $(CROSSED_RUN)/$$bench || status=1; \
@@ -151,5 +151,18 @@ $(LAYOUT)/%.gds: layout/%.py
 	@mkdir -p $(LAYOUT)
 	$(KLAYOUT_PYTHON) $< $@
 
+# Channel netlists of the drawn OTA and comparator: Magic's extraction with
+# its fingers merged, so that a conversion evaluates 59 devices, not 192.
+# The array has no MOS and is simulated as extracted.
+MERGED        := build/merged
+MERGED_BLOCKS := ota comparator
+
+merged: $(foreach block,$(MERGED_BLOCKS),$(MERGED)/$(block).spice)
+
+$(MERGED)/%.spice: $(LAYOUT)/%.gds spice/%.sp signoff/%.toml ourcolsd/fingers.py
+	@mkdir -p $(MERGED)
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m ourcolsd.fingers build/extracted/$*.spice $@
+
 clean:
-	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY)
+	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY) $(LAYOUT) $(MERGED)

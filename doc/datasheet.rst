@@ -177,14 +177,15 @@ size are beside the devices in the SPICE files.
      - 64 MOS, 8 MIM units
    * - capacitors
      - spice/intcap.sp
-     - Cs 2, Cr 2, Cf 8 units of 250 fF, 4 dummies
-     - 16 MIM units
+     - Cs 2, Cr 2, Cf 8 units of 250 fF, common centroid in a ring of 18
+       dummies; drawn (section 7)
+     - 30 MIM units
    * - OTA
      - spice/ota.sp
      - folded cascode, lvt PMOS input pair with cascodes, NMOS and PMOS
-       output cascodes on bypassed bias lines, 0.55 pF on OUT; 96 uA tail,
-       154 uA in all at tt (``ota_gain``, schematic, CI run of 49160e0)
-     - 22 MOS, 3 MIM
+       output cascodes on bypassed bias lines, 1 pF filter on the bias
+       input, 0.75 pF on OUT; 96 uA tail; drawn (section 7)
+     - 22 MOS, 4 MIM
    * - bias
      - spice/bias.sp
      - constant-gm with res_high_po, start-up, two 5 uA outputs
@@ -530,9 +531,10 @@ same CI (section 7).
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, outside CI, by ``make crossed`` on the
-circuits of commit 49160e0 (schematic, no mismatch except the counter's
-two samples). The corners are ss at 1.62 V and 85 C (ss hot), ff at 1.98 V
-and -20 C (ff cold), ff at 1.62 V and 85 C (ff low hot), and the passives
+circuits of this commit, with the OTA, comparator and capacitor array
+extracted and the rest schematic, and with no mismatch except the
+counter's two samples. The corners are ss at 1.62 V and 85 C (ss hot), ff
+at 1.98 V and -20 C (ff cold), ff at 1.62 V and 85 C (ff low hot), and the passives
 against the transistors: ss with low resistors and capacitors (ss, low RC)
 and ff with high ones (ff, high RC). Noise is read at 85 C at every
 crossing, as its row asks. The figures are listed below; those outside the
@@ -550,46 +552,46 @@ row's limit are marked with an asterisk.
      - ff, high RC
    * - settling, ns
      - at most 40
-     - 41.5*
-     - 27.3
-     - 33.1
-     - 20.5
-     - 52.0*
+     - 45.2*
+     - 30.3
+     - 38.0
+     - 23.1
+     - 58.0*
    * - OTA gain, dB
      - at least 66
-     - 65.9*
-     - 69.4
-     - 57.9*
-     - 67.2
-     - 67.2
+     - 64.7*
+     - 69.5
+     - 55.4*
+     - 67.4
+     - 67.3
    * - phase margin, deg
      - at least 60
-     - 69.9
-     - 68.1
-     - 60.3
-     - 69.2
-     - 65.9
+     - 68.5
+     - 67.6
+     - 59.3*
+     - 68.2
+     - 65.8
    * - noise at 85 C, uV (estimate)
      - at most 60
-     - 53.9
-     - 61.0*
-     - 60.9*
-     - 59.7
-     - 55.2
+     - 50.7
+     - 56.2
+     - 56.2
+     - 56.1
+     - 50.9
    * - bias start-up, us
      - at most 5
-     - 0.91
+     - 0.90
      - 0.78
      - 0.89
-     - 0.98
-     - 0.74
+     - 0.97
+     - 0.73
    * - comparator decision, ns
      - at most 5
-     - 1.01
-     - 0.40
-     - 0.61
-     - 1.29
-     - 0.41
+     - 2.24
+     - 0.82
+     - 1.24
+     - 2.93
+     - 0.85
    * - comparator wrong decisions
      - 0
      - 0
@@ -612,29 +614,74 @@ row's limit are marked with an asterisk.
      - right
      - right
 
-The OTA loses gain at ff with 1.62 V and 85 C (57.9 dB at OUT = 0.475 V)
-and just under the limit at ss and 85 C, and settling is slow at ff with
-high capacitors and at ss and 85 C. Ff cold reads like ff at 85 C for
-noise, whose row sets the temperature; the noise row is missed at the
-locked corners too. These cases are listed in ``signoff/pending``; the
-locked corners stay as they are.
+At 1.62 V and 85 C the OTA's gain falls at the top of the swing (55.4 dB
+at ff and 64.7 dB at ss, at OUT = 0.925 V), where the PMOS load and its
+cascode share 0.695 V, and the phase margin at ff falls to 59.3 degrees.
+With high resistors and capacitors at ff the constant-gm bias gives the
+OTA 28% less current than at the locked ff corner (159 against 222 uA,
+``ota_gain``) while the capacitors grow, and settling takes 58.0 ns; at ss
+and 85 C it takes 45.2 ns. The counter, comparator, phases, start-up and
+noise hold at every crossing. The misses are listed in ``signoff/pending``;
+the locked corners stay as they are.
 
 7 Layout
 ========
 
-The comparator is drawn by ``layout/comparator.py`` (klayout.db), mirror
-symmetric about its vertical axis: the preamp pair and the StrongARM pairs
-beside the axis with end dummies, the two load resistors as mirrored
-stripes of the 0.35 um poly model with dummy stripes, and the latch nodes
-on short, equal tracks between VSS shields. It measures 1293 um2 and
-passes KLayout's and Magic's DRC, LVS and its rows on the extracted
-netlist (``signoff run signoff/comparator.toml`` in the CI run of commit
-49160e0, extracted layout): it decides 1 mV in 1.29,
-3.99 and 0.79 ns at tt, ss and ff with no wrong decision, against 0.62,
-1.53 and 0.40 ns on the schematic (``signoff sim`` of ``comparator``). The channel's rows still use the
-schematic until the OTA and the capacitor array are drawn.
+The OTA, the comparator and the capacitor array are drawn, each by one
+klayout.db script under ``layout/`` that places its devices with small
+functions of its own (``make layout`` writes the GDS under ``build/``).
+Each block is signed off alone by a configuration of kind analog, with
+DRC in KLayout and Magic, LVS, and one row simulated on its extracted
+netlist. The table below gives the figures of those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area, um2
+     - Wiring, fF
+     - Row on the extracted block
+     - Run
+   * - OTA
+     - 7595
+     - 547
+     - DC gain 67.2 dB, least of tt, ss, ff (``ota_alone``, 5 uA ideal bias)
+     - ``signoff run signoff/ota.toml``, this commit
+   * - comparator
+     - 1293
+     - 116
+     - decision in 1.29, 3.99, 0.79 ns at tt, ss, ff; no wrong decision
+     - CI run of commit 49160e0
+   * - capacitor array
+     - 8320
+     - 132
+     - Cr/Cs within 0.042%, Cs/Cf within 0.24% of 0.25, worst ff
+     - ``signoff run signoff/intcap.toml``, this commit
+
+The OTA's rows run in signal order, the PMOS load at the top and the
+input pair at the bottom, symmetric about one axis. The input pair is
+interdigitated ABBA five times with end dummies, the folding sinks in two
+rows (ABBA above, BAAB below, so both fold nets run the same length), and
+the load mirror ABBA with dummies. The fold nodes' diffusions are drawn at
+the least contacted length. Its four MIM capacitors stand in a column at
+the side. The comparator is mirror symmetric about its vertical axis, with
+its preamp loads as mirrored stripes of the 0.35 um poly model. The
+capacitor array is a 6 by 5 grid of 250 fF units: Cs and Cr on the
+diagonals of the 4 by 3 core, point symmetric about its centre, the eight
+Cf units in an H with the same centroid, and a ring of 18 dummies.
+
+In the channel's configuration all three blocks are simulated extracted.
+For the OTA and the comparator the netlist is Magic's extraction with each
+device's fingers merged into one multi-finger instance (``make merged``,
+``ourcolsd/fingers.py``), which ``signoff`` matches against the schematic;
+Magic writes one MOS a finger, and the 192 instances doubled a
+conversion's CPU time against 59 merged ones.
+
+.. image:: ota_layout.png
 
 .. image:: comparator_layout.png
+
+.. image:: intcap_layout.png
 
 8 Plots
 =======

@@ -171,8 +171,8 @@ found in this design (P1).
        read the voltage across Cf instead of the top-plate charge.
      - serious
      - Estimate by the top-plate charge in both phases, held to kT/C in
-       phi1; OTA current raised. Cs at 1 pF met the row but the column
-       could not settle it at 20 MHz, so Cs stays 0.5 pF (open).
+       phi1; OTA current raised; a 1 pF filter on the OTA's bias input
+       takes out the bias generator's noise. Cs stays 0.5 pF.
      - ``noise`` row at every corner.
    * - R15
      - Settling 56.8 ns at ss with a 10 ns tail on VG.
@@ -296,7 +296,9 @@ unless a row names another run.
        gear alone by 30.
    * - R12
      - See R6; the conversion budget stays open with three recorded
-       attempts (``signoff/pending``).
+       attempts (``signoff/pending``). The drawn OTA and comparator are
+       simulated with their extracted fingers merged, which keeps a
+       conversion at its schematic cost (note 1.11).
    * - R13
      - OUT stays in 0.475 to 0.925 V in seven of nine runs, against 0.405
        to 1.128 V before; 0.469 V at ss sample 2 (R2). ``wrong_decisions``
@@ -304,13 +306,16 @@ unless a row names another run.
        (``conv_corners`` met).
    * - R14
      - Estimate by top-plate charge in both phases, ``noise_ktc`` 0.86 to
-       0.99 at 85 C (met). 57.5, 53.9 and 61.0 uV at tt, ss and ff with
-       Cs = 0.5 pF; 46.9, 44.1 and 49.7 uV with Cs = 1 pF in a design run
-       (``signoff sim`` of ``noise``), which missed the 20 MHz stretch row
-       through the column kick (design failures, note 2.9). Open.
+       0.99 at 85 C (met). With the bias filter and the OTA, comparator
+       and capacitor array extracted: 53.4, 50.7 and 56.2 uV at tt, ss
+       and ff (``signoff sim`` of ``noise``; design failures, notes 2.8
+       and 4.2). Met.
    * - R15
      - The booster's 40 to 50 ns recovery was the tail; with it removed
-       and the VG switches lvt, settling 30.5 to 34.6 ns (R7). Met.
+       and the VG switches lvt, settling 30.5 to 34.6 ns on the schematic
+       (R7). Extracted, after the fold diffusions were shortened, the load
+       on OUT raised to 0.75 pF and the PMOS cascode bias line given 9 uA,
+       35.3 to 38.2 ns (note 4.2). Met.
    * - R16
      - Open (S1).
    * - R17

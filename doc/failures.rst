@@ -87,6 +87,20 @@ unless a note names the sign-off run inside ``.ci/run``.
    in the CI run of commit 25aaf4f), and the pending list is written from
    the sign-off run.
 
+1.11 Extracted blocks doubled a conversion's CPU time
+   With the OTA and the comparator simulated as Magic extracts them, one
+   64+64 conversion at tt took 340.8 s of analysis on an idle machine,
+   against 182.6 s on the schematic (``signoff sim`` of ``conversion``
+   with one input, run side by side). Magic writes one MOS a finger: 146
+   in the OTA and 46 in the comparator, and each is evaluated at every
+   time point. Fix: the channel simulates Magic's netlist with each
+   device's fingers merged into one multi-finger instance (widths,
+   junction areas and perimeters summed, ``nf`` the count; every wire
+   capacitor kept), given to ``signoff`` as the blocks' own extraction,
+   which it matches against the schematic. The same conversion then took
+   172.6 s; settling, gain, phase margin and noise moved by less than
+   0.5% (``signoff sim`` of each bench at tt, ss and ff).
+
 2 Circuits
 ==========
 
@@ -171,7 +185,21 @@ unless a note names the sign-off run inside ``.ci/run``.
    Cs = Cr = 1 pF the estimate was 46.9 uV at tt, 44.1 at ss and 49.7 at
    ff (85 C), but the column could not settle that load at 20 MHz (note
    2.9); at 0.5 pF, with the OTA's 0.55 pF load on OUT (note 2.10), it is
-   57.5, 53.9 and 61.0 uV (CI run of commit 49160e0). Still open.
+   57.5, 53.9 and 61.0 uV (CI run of commit 49160e0). A breakdown of the
+   phi2 term by device at ff (ngspice's per-device noise summary of the
+   deck) gave the sinks 55% of its variance, the pair 14%, the bias
+   generator's output mirror and core 8% and the switches on VG 9%. Three
+   more sink sizings were tried at tt, ss and ff (``signoff sim`` of
+   ``ota_gain``, ``noise`` and ``settling``): l = 6 at the same width
+   reached 56.4 uV but settled in 43.6 ns at ss, with twice the sinks'
+   gate area on the unbypassed sink bias line; w = 48 at l = 3 reached
+   56.6 uV but 62.7 dB at ff; w = 72 with 0.75 um cascodes reached 57.8 uV
+   and 66.3 dB but 39.6 ns at ff, too thin. Fix: the sinks stay, and a
+   1 pF MIM from the OTA's IBIAS line to VDDA filters the bias noise
+   before the tail and sinks take it, for 55.8, 52.8 and 58.8 uV at tt, ss
+   and ff with gain, settling and phase margin unchanged (schematic,
+   ``signoff sim`` of each bench at each corner). Extracted, with the
+   OTA's later changes (note 4.2), the estimate is 53.4, 50.7 and 56.2 uV.
 
 2.9 Column kick at 1 pF of Cs
    Cs takes COL in phi1 from VREFN, so each sample pulls the column down by
@@ -308,3 +336,26 @@ unless a note names the sign-off run inside ``.ci/run``.
    The extracted comparator now decides in 1.29, 3.99 and 0.79 ns at tt,
    ss and ff with no wrong decision (``signoff run signoff/comparator.toml``
    on the extracted layout, CI run of commit 49160e0).
+
+4.2 OTA phase margin and settling when drawn
+   With the OTA extracted, the channel's phase margin fell from 61.4 to
+   58.8 degrees at ff and settling took 44.6 ns at ff (``ota_loop`` and
+   ``settling``, ``signoff sim`` at tt, ss and ff). The fold nodes carried
+   47 um2 of junction a side, the sinks' drains drawn with 0.6 um of
+   diffusion on the 0.40 um lane grid, and 37 fF of wiring. A larger load
+   on OUT alone restored the margin but left settling at 40.0 ns at tt,
+   where the error decayed over about 20 ns after the ring: the PMOS
+   cascode bias line, driven by a 3 uA weak diode and unbypassed, took
+   the kick of OUT through the cascodes' gate-drain capacitance. Fix: the
+   fold diffusions at the least contacted length (31 um2 a side), 0.75 pF
+   on OUT (0.55 before), and 9 uA in the cascode bias diode. Extracted:
+   phase margin at least 61.06 degrees, settling 35.3 to 38.2 ns, gain at
+   least 66.16 dB, noise at most 56.2 uV (``signoff sim`` of each bench
+   at tt, ss and ff).
+
+4.3 Layout rule misses on the first drawings
+   The capacitor array's tap ring left a 0.25 um gap at its corners
+   (difftap.3 in KLayout and Magic); its stripes now overlap. The OTA's
+   first drawing failed Magic's latch-up rules LU.2 and LU.3, since the
+   pair, cascode and sink rows had taps only at their ends; tap stripes
+   with a contact on every lane now run in four of its channels.

@@ -10,6 +10,7 @@
 # met1 spines on free lanes carry nets across rows.
 
 import argparse
+import os
 import klayout.db as db
 
 # layers
@@ -483,7 +484,7 @@ def picture(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds)
-    view.load_layer_props("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
     # outline off
     layer = view.begin_layers()

@@ -32,23 +32,24 @@ XCF6 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF7 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCF8 CFB CFA sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* dummies, ring of the common-centroid array
-XDM1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XDM4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-* ============================================================================
-* Estimated plate parasitics
-* ============================================================================
-
-* The kit model has none. Bottom plate: metal3 over field, about 6 fF a
-* unit with fringe; top plate: about 1 fF a unit of via and metal4 strap.
-CPCSB CSB VSS 12f
-CPCST CST VSS 2f
-CPCRB CRB VSS 12f
-CPCRT CRT VSS 2f
-CPCFA CFA VSS 48f
-CPCFB CFB VSS 8f
+* dummies, the ring of the 6 x 5 array
+XDM1  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM2  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM3  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM4  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM5  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM6  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM7  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM8  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM9  VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XDM18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 .ends intcap

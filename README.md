@@ -43,23 +43,25 @@ The datasheet is `doc/datasheet.rst`.
 ## Results
 
 The channel converts within one count of the ideal count at tt, ss and ff
-with three mismatch samples each, and within two at 20 MHz; the counter
-equals the decisions that the DAC applied in every run. Settling, gain,
-phase margin, start-up and power are met at every corner they name. It is not signed
-off yet: the noise estimate misses 60 uV at ff, the design's own rows on
-the flip, the OUT swing, the column's settling and the decision latch's
-flips under gear are open, and the model, the sequencer, the flow and the
-layouts of the OTA and the capacitor array are not built. The comparator
-is drawn and signed off alone (`signoff/comparator.toml`, SIGNOFF PASS on
-its extracted layout).
+with three mismatch samples each; the counter equals the decisions that
+the DAC applied in every run. Settling, gain, phase margin, noise,
+start-up and power are met at every corner they name, with the OTA, the
+comparator and the capacitor array simulated from their extracted layouts
+and the switch network, bias and logic from the schematic. It is not
+signed off yet: the design's own rows on the flip, the column's settling
+and the decision latch's flips under gear are open, and the model, the
+sequencer and the flow are not built. Each drawn block is signed off alone
+by its own configuration (`signoff/ota.toml`, `signoff/comparator.toml`,
+`signoff/intcap.toml`: DRC in KLayout and Magic, LVS, one row on the
+extracted netlist).
 
 The table below gives the rows of the sign-off configuration
-`signoff/ourcolsd.toml`, all from the schematic (the channel does not take
-the comparator's layout yet). It is the table
+`signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
-signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit 49160e0.
-"sample N" is a fixed-seed mismatch run. Noise is an estimate from
-`.noise`, since ngspice has no periodic noise analysis.
+signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
+49160e0. "sample N" is a fixed-seed mismatch run. Noise is an estimate
+from `.noise`, since ngspice has no periodic noise analysis. "On the
+schematic" in the status column means that some blocks stay schematic.
 
 <!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
