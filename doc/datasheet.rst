@@ -207,20 +207,22 @@ size are beside the devices in the SPICE files.
 5 Characteristics
 =================
 
-The figures below come from the schematic with junction areas and estimated
-wire loads, in one run: ``signoff run signoff/ourcolsd.toml`` inside
-``.ci/run`` on a clean clone of commit 49160e0. Corners: tt 1.8 V 27 C; ss
-1.62 V -20 C with high resistors and capacitors; ff 1.98 V 85 C with low
-ones; "sample N" is a fixed-seed mismatch run at that corner. The table is
-the run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an
-estimate from ``.noise``: each phase's network is held static and its noise
+The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
+inside ``.ci/run`` on a clean clone of commit 313b57a. The OTA, the
+comparator and the capacitor array are simulated from their extracted
+layouts; the switch network, bias and logic from the schematic with
+junction areas, and the wiring between blocks as estimated loads, so the
+status column reads "on the schematic". Corners: tt 1.8 V 27 C; ss 1.62 V
+-20 C with high resistors and capacitors; ff 1.98 V 85 C with low ones;
+"sample N" is a fixed-seed mismatch run at that corner. The table is the
+run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an estimate
+from ``.noise``: each phase's network is held static and its noise
 integrated, since ngspice has no periodic noise analysis. Both phases read
 the charge that the top plates carry when their early switch opens, over
 Cs; the white part of each cycle weighs 2/N, and the phi2 term's flicker
 part below fclk/2 is weighted by the conversion's own transfer. The phi1
 term is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``).
-The comparator is also signed off alone on its extracted layout in the
-same CI (section 7).
+Each drawn block is also signed off alone in the same CI (section 7).
 
 .. table from doc/tables.py
 
@@ -237,11 +239,11 @@ same CI (section 7).
      - Status
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical
      - at most 1
-     - 0
+     - 1
      - count
      - tt
-     - 0
-     - 0
+     - 1
+     - 1
      - met on the schematic
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch
      - at most 2
@@ -261,59 +263,59 @@ same CI (section 7).
      - met on the schematic (stretch)
    * - residual offset after CDS, no trim, reported
      - no limit
-     - 768.43
+     - 878.66
      - uV
      - tt
-     - 768.43
-     - 768.43
+     - 878.66
+     - 878.66
      - measured on the schematic (stretch)
    * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 323.3
+     - 337.23
      - uW
      - tt
-     - 323.3
-     - 323.3
+     - 337.23
+     - 337.23
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 34.616
+     - 38.185
      - ns
      - tt
-     - 30.544
-     - 34.616
+     - 35.334
+     - 38.185
      - met on the schematic
    * - OTA DC gain, least over the integrator output swing
      - at least 66
-     - 66.112
+     - 66.158
      - dB
      - ff
-     - 66.112
-     - 68.97
+     - 66.158
+     - 69.09
      - met on the schematic
    * - OTA phase margin in the integrating configuration
      - at least 60
-     - 61.395
+     - 61.055
      - deg
      - ff
-     - 61.395
-     - 73.287
+     - 61.055
+     - 72.341
      - met on the schematic
    * - input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded
      - at most 60
-     - 60.951
+     - 56.212
      - uV
      - ff temp=85
-     - 53.913
-     - 60.951
-     - missed on the schematic
+     - 50.718
+     - 56.212
+     - met on the schematic
    * - constant-gm bias start-up from a 1 us supply ramp to 90% of its current
      - at most 5
-     - 0.94857
+     - 0.94851
      - us
      - ss
-     - 0.76096
-     - 0.94857
+     - 0.75849
+     - 0.94851
      - met on the schematic
    * - model INL over the 10-bit, 1024+1024-cycle conversion
      - at most 1
@@ -381,11 +383,11 @@ same CI (section 7).
      - not measured
    * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 6.6147
+     - 5.5625
      - %
-     - ff sample 1
-     - 1.7121
-     - 6.6147
+     - ff sample 2
+     - 0.82247
+     - 5.5625
      - missed on the schematic
    * - count against the applied decisions, worst input
      - at most 0
@@ -397,35 +399,35 @@ same CI (section 7).
      - met on the schematic
    * - edges of DEC within 1 ns of phi2e high
      - at most 0
-     - 3
+     - 2
      - count
      - ff sample 3
      - 0
-     - 3
+     - 2
      - missed on the schematic
    * - DEC in phi2 against the comparator 10 ns after its strobe
      - at most 0
-     - 0
+     - 1
      - count
-     - tt sample 1
+     - ff sample 2
      - 0
-     - 0
-     - met on the schematic
+     - 1
+     - missed on the schematic
    * - least OUT at the end of an enabled phi2
      - at least 0.475
-     - 0.4694
+     - 0.4766
      - V
      - ss sample 2
-     - 0.4694
-     - 0.49013
-     - missed on the schematic
+     - 0.4766
+     - 0.48586
+     - met on the schematic
    * - greatest OUT at the end of an enabled phi2
      - at most 0.925
-     - 0.91088
+     - 0.90569
      - V
-     - ff sample 1
-     - 0.8977
-     - 0.91088
+     - ff sample 3
+     - 0.90046
+     - 0.90569
      - met on the schematic
    * - least unloaded column level of the inputs
      - at least 0.2
@@ -445,27 +447,27 @@ same CI (section 7).
      - met on the schematic
    * - phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors
      - at least 0.8, at most 1.2
-     - 0.86411
+     - 0.85611
      - ratio
      - ss temp=85
-     - 0.86411
-     - 0.98884
+     - 0.85611
+     - 0.97659
      - met on the schematic
    * - \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample
      - at most 0.05
-     - 1.012
+     - 1.0795
      - %
      - ss sample 2
-     - 0.52006
-     - 1.012
+     - 0.55192
+     - 1.0795
      - missed on the schematic
    * - comparator decision on 1 mV after the strobe
      - at most 5
-     - 1.528
+     - 3.995
      - ns
      - ss
-     - 0.396
-     - 1.528
+     - 0.793
+     - 3.995
      - met on the schematic
    * - wrong comparator decisions on +-1 mV at three common modes
      - at most 0
@@ -646,17 +648,17 @@ netlist. The table below gives the figures of those runs.
      - 7595
      - 547
      - DC gain 67.2 dB, least of tt, ss, ff (``ota_alone``, 5 uA ideal bias)
-     - ``signoff run signoff/ota.toml``, this commit
+     - ``signoff run signoff/ota.toml``, CI run of commit 313b57a
    * - comparator
      - 1293
      - 116
-     - decision in 1.29, 3.99, 0.79 ns at tt, ss, ff; no wrong decision
-     - CI run of commit 49160e0
+     - decision 3.99 ns at worst (ss); no wrong decision
+     - ``signoff run signoff/comparator.toml``, CI run of commit 313b57a
    * - capacitor array
      - 8320
      - 132
      - Cr/Cs within 0.042%, Cs/Cf within 0.24% of 0.25, worst ff
-     - ``signoff run signoff/intcap.toml``, this commit
+     - ``signoff run signoff/intcap.toml``, CI run of commit 313b57a
 
 The OTA's rows run in signal order, the PMOS load at the top and the
 input pair at the bottom, symmetric about one axis. The input pair is
@@ -703,18 +705,18 @@ Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
 The channel converts within one count of the ideal count at tt, ss and ff
-with three mismatch samples each, and within two at 20 MHz; the counter
-equals the applied decisions in every run. The noise estimate misses 60 uV
-at ff (61.0 uV), and with Cs at 1 pF, which meets it, the bench column
-cannot settle the kick of Cs at 20 MHz (design failures, note 2.9). The
-column's settling error at the end of phi1 is 0.5 to 1.0% of full scale
-against the plan's 0.05%, a gain error of the same size. OUT reaches
-0.469 V in one ss sample against 0.475 V, and the flip leaves up to 6.6%
-of a Vr at ff against 5%. Under gear the decision latch can flip inside
-one time step at a CLK edge at ff (note 3.10); no such flip has changed an
-applied decision. At the crossed corners the OTA gain falls to 57.9 dB at
-ff with 1.62 V and 85 C, and settling is slow with high capacitors at ff
-(section 6). A conversion costs more than the 100 s of one core budgeted,
-and the per-column logic is 502 transistors against a budget of 400. The
-real-number model, the global sequencer, the OpenROAD flow and the layouts
-of the OTA and the capacitor array are not built yet.
+with three mismatch samples each, with the OTA, the comparator and the
+capacitor array extracted; the counter equals the applied decisions in
+every run. The column's settling error at the end of phi1 is 0.5 to 1.1%
+of full scale against the plan's 0.05%, a gain error of the same size,
+since the bench column recovers from the kick of Cs with about 22 ns
+(design failures, note 2.9). The flip leaves up to 5.6% of a Vr at ff
+against 5%. Under gear the decision latch can flip inside one time step at
+a CLK edge at ff (note 3.10), and in one ff sample DEC once differed from
+the comparator's decision. At the crossed corners the OTA gain falls at
+the top of the swing at 1.62 V and 85 C, and settling is slow with high
+resistors and capacitors at ff and at ss and 85 C (section 6). A
+conversion costs more than the 100 s of one core budgeted, and the
+per-column logic is 502 transistors against a budget of 400. The
+real-number model, the global sequencer and the OpenROAD flow are not
+built yet.

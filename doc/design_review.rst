@@ -252,10 +252,10 @@ unless a row names another run.
        mismatch sample, inside the 0.20 to 1.10 V window: ``col_min`` and
        ``col_max`` met.
    * - R2
-     - OUT at the end of the enabled phi2s spans 0.469 V (ss sample 2) to
-       0.912 V; ``out_max`` met, ``out_min`` missed in two mismatch samples
-       (0.469 and 0.4749 V) and open in ``signoff/pending``. The first
-       signal phi2 stays in the swing.
+     - OUT at the end of the enabled phi2s spans 0.4766 V (ss sample 2) to
+       0.9057 V with the drawn blocks extracted (CI run of commit
+       313b57a): ``out_min`` and ``out_max`` met. The first signal phi2
+       stays in the swing.
    * - R3
      - ``make test``: 405455 checks of count against applied decisions with 0
        failures, reset test 0 unknown outputs. The conversion bench's
@@ -264,24 +264,28 @@ unless a row names another run.
    * - R4
      - ``tests/test_ideal.py`` passes with +5, -5, +0.3 and -0.3 mV.
    * - R5
-     - Least phase margin over phi2, hold and reset 61.4 deg at ff, up to
-       73.3 deg over the corners (``ota_loop``): met.
+     - Least phase margin over phi2, hold and reset 61.06 deg at ff, up
+       to 72.3 deg over the corners (``ota_loop``, OTA extracted, CI run of
+       commit 313b57a): met.
    * - R6
-     - 149 to 180 s of one core a 64+64 conversion against 100 s (open);
-       column logic 502 transistors against 400 (open); the whole
-       ``.ci/run`` took 2846 s and 182.5 CPU-minutes.
+     - 191 to 204 s of one core a 64+64 conversion in CI against 100 s on
+       an idle machine (open; 172.6 s for one conversion on an idle
+       machine); column logic 502 transistors against 400 (open); the
+       whole ``.ci/run`` of commit 313b57a took 3582 s and 230.4
+       CPU-minutes (open).
    * - R7
-     - Settling 30.5 to 34.6 ns over tt, ss and ff against 40: met.
+     - Settling 35.3 to 38.2 ns over tt, ss and ff against 40, OTA
+       extracted (CI run of commit 313b57a): met.
    * - R8
      - Gap 1.12 ns at ff to 2.67 ns at ss (``phases``): met.
    * - R9
-     - Noise estimate 53.9 to 61.0 uV (worst ff) at 85 C against 60; open
+     - Noise estimate 50.7 to 56.2 uV (worst ff) at 85 C against 60: met
        (see R14).
    * - R10
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 1.7 to 6.6% of a Vr against 5; open. A dead flip gives
+     - ``flip_error`` 0.8 to 5.6% of a Vr against 5; open. A dead flip gives
        more than 100%.
    * - S2
      - FLIP is a level in the benches and the switch network; the
@@ -300,10 +304,12 @@ unless a row names another run.
        simulated with their extracted fingers merged, which keeps a
        conversion at its schematic cost (note 1.11).
    * - R13
-     - OUT stays in 0.475 to 0.925 V in seven of nine runs, against 0.405
-       to 1.128 V before; 0.469 V at ss sample 2 (R2). ``wrong_decisions``
-       0 everywhere. Counts within one of ideal at every corner and sample
-       (``conv_corners`` met).
+     - OUT stays in 0.475 to 0.925 V in all nine runs with the drawn
+       blocks extracted, against 0.405 to 1.128 V before (R2).
+       ``wrong_decisions`` 1 at ff sample 2, where the decision latch also
+       flipped inside a time step (open, with ``decision_slips``). Counts
+       within one of ideal at every corner and sample (``conv_corners``
+       met).
    * - R14
      - Estimate by top-plate charge in both phases, ``noise_ktc`` 0.86 to
        0.99 at 85 C (met). With the bias filter and the OTA, comparator
@@ -323,14 +329,16 @@ unless a row names another run.
        conversion whose counter check passes; notes 1.3 and 3.5 corrected.
    * - R18
      - ``.ci/run`` prints its CPU total: 182.5 CPU-minutes for commit
-       49160e0, 167.3 for commit 25aaf4f.
+       49160e0, 167.3 for commit 25aaf4f, and 230.4 for commit 313b57a,
+       with the blocks drawn, over the 200 allowed (listed as open).
    * - R19
      - ``logic_check`` runs the long-carry pattern at 40 MHz without the
        phase generator, which the ``phases`` bench holds; see R6 for its CPU.
    * - R20
-     - Power 323.3 uW at tt with every block and all the logic as
-       transistors and Cs = 0.5 pF (row ``power``); 327.3 uW with Cs = 1 pF
-       in a design run (``signoff sim`` of ``power``).
+     - Power 337.2 uW at tt with every block and all the logic as
+       transistors, the drawn blocks extracted and Cs = 0.5 pF (row
+       ``power``, CI run of commit 313b57a); 327.3 uW with Cs = 1 pF in an
+       earlier design run (``signoff sim`` of ``power``).
    * - R21
      - The noise bench prints the flicker part (about 15 uV) and the
        broadband part; a linear grid of 5000 points to fclk/2, with
@@ -339,6 +347,6 @@ unless a row names another run.
      - Row ``power_counter`` met at tt; the recorded all-transistor run is
        in R11.
    * - P1
-     - ``col_settle`` 0.52 to 1.01% of 0.8 V against 0.05 (worst ss sample
-       2); 3.7% at tt and 20 MHz, where the conversion holds 2 counts.
-       Open.
+     - ``col_settle`` 0.55 to 1.08% of 0.8 V against 0.05 (worst ss sample
+       2); 3.9% at tt and 20 MHz, where the conversion holds 2 counts (CI
+       run of commit 313b57a). Open.

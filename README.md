@@ -59,23 +59,24 @@ The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
 signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
-49160e0. "sample N" is a fixed-seed mismatch run. Noise is an estimate
+313b57a, with the OTA, comparator and capacitor array extracted. "sample
+N" is a fixed-seed mismatch run. Noise is an estimate
 from `.noise`, since ngspice has no periodic noise analysis. "On the
 schematic" in the status column means that some blocks stay schematic.
 
 <!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 0 | count | tt | 0 | 0 | met on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 1 | count | ss sample 2 | 0 | 1 | met on the schematic |
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
-| residual offset after CDS, no trim, reported | no limit | 768.43 | uV | tt | 768.43 | 768.43 | measured on the schematic (stretch) |
-| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 323.3 | uW | tt | 323.3 | 323.3 | met on the schematic |
-| integrator settling to 0.1% of its largest step | at most 40 | 34.616 | ns | tt | 30.544 | 34.616 | met on the schematic |
-| OTA DC gain, least over the integrator output swing | at least 66 | 66.112 | dB | ff | 66.112 | 68.97 | met on the schematic |
-| OTA phase margin in the integrating configuration | at least 60 | 61.395 | deg | ff | 61.395 | 73.287 | met on the schematic |
-| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 60.951 | uV | ff temp=85 | 53.913 | 60.951 | missed on the schematic |
-| constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94857 | us | ss | 0.76096 | 0.94857 | met on the schematic |
+| residual offset after CDS, no trim, reported | no limit | 878.66 | uV | tt | 878.66 | 878.66 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 337.23 | uW | tt | 337.23 | 337.23 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 38.185 | ns | tt | 35.334 | 38.185 | met on the schematic |
+| OTA DC gain, least over the integrator output swing | at least 66 | 66.158 | dB | ff | 66.158 | 69.09 | met on the schematic |
+| OTA phase margin in the integrating configuration | at least 60 | 61.055 | deg | ff | 61.055 | 72.341 | met on the schematic |
+| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.212 | uV | ff temp=85 | 50.718 | 56.212 | met on the schematic |
+| constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94851 | us | ss | 0.75849 | 0.94851 | met on the schematic |
 | model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 |  | LSB |  |  |  | not measured |
 | model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 |  | count |  |  |  | not measured |
 | self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  |  | not measured |
@@ -84,17 +85,17 @@ schematic" in the status column means that some blocks stay schematic.
 | stock OpenROAD flow, routing violations | at most 0 |  | count |  |  |  | not measured |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 6.6147 | % | ff sample 1 | 1.7121 | 6.6147 | missed on the schematic |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5625 | % | ff sample 2 | 0.82247 | 5.5625 | missed on the schematic |
 | count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| edges of DEC within 1 ns of phi2e high | at most 0 | 3 | count | ff sample 3 | 0 | 3 | missed on the schematic |
-| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| least OUT at the end of an enabled phi2 | at least 0.475 | 0.4694 | V | ss sample 2 | 0.4694 | 0.49013 | missed on the schematic |
-| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.91088 | V | ff sample 1 | 0.8977 | 0.91088 | met on the schematic |
+| edges of DEC within 1 ns of phi2e high | at most 0 | 2 | count | ff sample 3 | 0 | 2 | missed on the schematic |
+| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 1 | count | ff sample 2 | 0 | 1 | missed on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.4766 | V | ss sample 2 | 0.4766 | 0.48586 | met on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90569 | V | ff sample 3 | 0.90046 | 0.90569 | met on the schematic |
 | least unloaded column level of the inputs | at least 0.2 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
 | greatest unloaded column level of the inputs | at most 1.1 | 1.055 | V | tt sample 1 | 1.055 | 1.055 | met on the schematic |
-| phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.86411 | ratio | ss temp=85 | 0.86411 | 0.98884 | met on the schematic |
-| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.012 | % | ss sample 2 | 0.52006 | 1.012 | missed on the schematic |
-| comparator decision on 1 mV after the strobe | at most 5 | 1.528 | ns | ss | 0.396 | 1.528 | met on the schematic |
+| phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.85611 | ratio | ss temp=85 | 0.85611 | 0.97659 | met on the schematic |
+| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0795 | % | ss sample 2 | 0.55192 | 1.0795 | missed on the schematic |
+| comparator decision on 1 mV after the strobe | at most 5 | 3.995 | ns | ss | 0.793 | 3.995 | met on the schematic |
 | wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | least non-overlap gap between phi1 and phi2 | at least 1 | 1.1226 | ns | ff | 1.1226 | 2.4442 | met on the schematic |
 | greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.6673 | ns | ss | 1.1524 | 2.6673 | met on the schematic |
@@ -130,22 +131,29 @@ to the comparator's decision.
 
 ## CPU time
 
-A 64+64 conversion cost 149 to 180 s of one core over the ten 10 MHz
-conversion runs of the sign-off run above, against a budget of 100 s on an
-idle machine, so that budget is open (`signoff/pending`). The figure is
-`cpu_s_per_conversion` of the conversion bench, ngspice's analysis time
-over its conversions, taken with four runs sharing the 8-core machine. A
-single conversion by the first command below took 215 s of analysis and
-3 min 39 s of wall time with eight other runs on the machine (schematic).
-The conversion deck holds 288 MOS (128 in the analog blocks, 116 in the
-phase generator and 44 in the column front); the counter's 458 run in the
-replay. The all-transistor conversion (`make conversion-transistors`, ff,
-gear with `trtol=1`) took 1327 s a conversion in an earlier design. The
-whole `.ci/run` of commit 49160e0 took 2846 s of wall time and 182.5
+A 64+64 conversion cost 191 to 204 s of one core over the ten 10 MHz
+conversion runs of the sign-off run above (`cpu_s_per_conversion`,
+ngspice's analysis time over its five conversions, four runs sharing the
+8-core machine), against a budget of 100 s on an idle machine, so that
+budget is open (`signoff/pending`). On an idle machine a single conversion
+by the first command below took 203.0 s of analysis on commit 313b57a
+(count 1, ideal 0). Before the OTA's last two changes it took 172.6 s with
+the drawn blocks extracted and their fingers merged, against 182.6 s with
+every block schematic and 340.8 s without the merge (design failures,
+note 1.11). The conversion deck holds 132 MOS in the
+analog blocks as simulated (the merged OTA and comparator with their
+dummies), 116 in the phase generator and 44 in the
+column front; the counter's 458 run in the replay. The all-transistor
+conversion (`make conversion-transistors`, ff, gear with `trtol=1`) took
+1327 s a conversion in an earlier design.
+
+The whole `.ci/run` of commit 313b57a took 3582 s of wall time and 230.4
 CPU-minutes (user plus system, printed at its end) on the 8-core machine,
-with `signoff run` on four cores; that of commit 25aaf4f, which gave the
-same figures and SIGNOFF OPEN with the planted fault caught, took 2631 s
-and 167.3 CPU-minutes.
+with `signoff run` on four cores. That is over the 200 CPU-minutes that a
+two-hour CI on a 2-core machine allows, and is listed in
+`signoff/pending`: the eleven conversion runs took 182 CPU-minutes of it,
+`logic_check` 22 and the `power` bench 9. The run of commit 25aaf4f, with
+every block schematic, took 2631 s and 167.3 CPU-minutes.
 
 ## Fresh machine
 
@@ -157,7 +165,7 @@ signed off; SIGNOFF OPEN means that every failure is listed in
 
 Run one 64+64 conversion at typical, 10 MHz, equal reset and signal
 levels of 1.05 V, and print its count and the ideal count (`count_1`,
-`ideal_1`; about 4 minutes):
+`ideal_1`; about 5 minutes on an idle machine):
 
     make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7 --at inputs=1
 
@@ -170,11 +178,14 @@ is installed if it is missing):
 
     make test
 
-CI runs `.ci/run`, which builds from source (the layouts too), runs
-`make test`, runs `signoff run` on each configuration in `signoff/` and
-prints `signoff/pending`. `signoff/comparator.toml` signs off the drawn
-comparator alone (DRC in KLayout and Magic, LVS, its rows on the extracted
-netlist). `make crossed` runs one bench a block at the crossed corners of
+CI runs `.ci/run`, which builds from source (the layouts and the merged
+extractions too), runs `make test`, runs `signoff run` on each
+configuration in `signoff/` and prints `signoff/pending`.
+`signoff/ota.toml`, `signoff/comparator.toml` and `signoff/intcap.toml`
+sign off each drawn block alone (DRC in KLayout and Magic, LVS, its rows on
+the extracted netlist); the planted faults are a slip in the bias mirror's
+width (caught by `settling`) and a miscount in the capacitor array's map
+(caught by LVS). `make crossed` runs one bench a block at the crossed corners of
 `signoff/crossed/corners.toml`, outside CI.
 
 ## Tree
@@ -185,9 +196,9 @@ netlist). `make crossed` runs one bench a block at the crossed corners of
 | `rtl/` | column logic (front and counter) and phase generator |
 | `benches/` | ngspice decks, the bench pixel and sequence, the counter replay |
 | `tb/` | Icarus benches of the logic |
-| `ourcolsd/` | Python measurement code of the benches |
+| `ourcolsd/` | Python measurement code of the benches, finger merge of extracted netlists |
 | `tests/` | tests of the measurement code, planted faults |
 | `flow/` | netlist writer of the synthesised logic |
-| `layout/` | klayout.db scripts of the drawn blocks (comparator) |
-| `signoff/` | sign-off configurations (channel, comparator; crossed corners under `crossed/`), copy of the locked limits, pending list |
+| `layout/` | klayout.db scripts of the drawn blocks (OTA, comparator, capacitor array) |
+| `signoff/` | sign-off configurations (channel, OTA, comparator, capacitor array; crossed corners under `crossed/`), copy of the locked limits, pending list |
 | `doc/` | datasheet, design review, design failures |
