@@ -136,11 +136,13 @@ conversion runs of the sign-off run above (`cpu_s_per_conversion`,
 ngspice's analysis time over its five conversions, four runs sharing the
 8-core machine), against a budget of 100 s on an idle machine, so that
 budget is open (`signoff/pending`). On an idle machine a single conversion
-by the first command below took 203.0 s of analysis on commit 313b57a
-(count 1, ideal 0). Before the OTA's last two changes it took 172.6 s with
-the drawn blocks extracted and their fingers merged, against 182.6 s with
-every block schematic and 340.8 s without the merge (design failures,
-note 1.11). The conversion deck holds 132 MOS in the
+by the first command below took 160.5 s of analysis on commit 313b57a
+(count 1, ideal 0), and 203.0 s in another run of the same commit ten
+minutes earlier, so one run's figure can be off by a quarter on this
+machine. With the drawn blocks extracted and their fingers merged it took
+172.6 s before the OTA's last two changes, against 182.6 s with every
+block schematic and 340.8 s without the merge (design failures, note
+1.11). The conversion deck holds 132 MOS in the
 analog blocks as simulated (the merged OTA and comparator with their
 dummies), 116 in the phase generator and 44 in the
 column front; the counter's 458 run in the replay. The all-transistor
