@@ -692,9 +692,11 @@ The plot below shows the residue V = OUT - VG at the end of each cycle and
 the counter value through the third input of the conversion bench (reset
 1.055 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
-``doc/plots.py`` from the tt run of the conversion bench in the same
-sign-off run, on the schematic, with the counter replayed on its
-gate-level netlist; that input counted 29 against an ideal of 29.
+``doc/plots.py`` from the tt run of the conversion bench in the sign-off
+run of section 5 (CI run of commit 313b57a), with the OTA, comparator and
+capacitor array extracted, the other blocks schematic, and the counter
+replayed on its gate-level netlist; that input counted 29 against an
+ideal of 29.
 
 .. image:: conversion.png
 

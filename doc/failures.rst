@@ -101,6 +101,15 @@ unless a note names the sign-off run inside ``.ci/run``.
    172.6 s; settling, gain, phase margin and noise moved by less than
    0.5% (``signoff sim`` of each bench at tt, ss and ff).
 
+1.12 CI over its CPU budget with the blocks drawn
+   ``.ci/run`` of commit 313b57a took 230.4 CPU-minutes against 200 (3582
+   s on the 8-core machine), against 167.3 for commit 25aaf4f. The eleven
+   conversion runs took 182 of them, 191 to 204 s a conversion against
+   149 to 180 s before. Two idle runs of one conversion on that commit
+   took 160.5 and 203.0 s, and one with the earlier 3 uA cascode bias
+   155.3 s, so the machine's own spread is as large as the rise. Cause not
+   found; open (``ci-cpu`` in the pending list).
+
 2 Circuits
 ==========
 
@@ -318,7 +327,11 @@ unless a note names the sign-off run inside ``.ci/run``.
    42, 56) at 272 s a conversion against 125 s; a looser reltol (2e-3)
    gave 42 moves and saved no time. Fix: default gear in the conversion
    deck, rows ``decision_slips`` and ``wrong_decisions`` at every corner
-   and sample; the remaining flips of default gear are open.
+   and sample; the remaining flips of default gear are open. With the drawn
+   blocks extracted (CI run of commit 313b57a) the latch flipped 1 or 2
+   times in each ff sample and none at tt or ss, and in ff sample 2 DEC
+   once differed from the comparator's decision (``wrong_decisions`` 1),
+   while the count still equalled the applied decisions; open.
 
 4 Layout
 ========

@@ -33,7 +33,7 @@ def main(folder, output, index=3):
     upper.step(cycles, [1e3 * v for v in residue], where="post", color="tab:blue")
     upper.axhline(0, color="grey", linewidth=0.5)
     upper.set_ylabel("OUT - VG (mV)")
-    upper.set_title(f"Conversion {index}, {settings['fclk_hz'] / 1e6:g} MHz, schematic, counter replayed")
+    upper.set_title(f"Conversion {index}, {settings['fclk_hz'] / 1e6:g} MHz, OTA, comparator, array extracted")
     lower.step(cycles, counts, where="post", color="tab:red")
     lower.set_ylabel("D")
     lower.set_xlabel("cycle (start of phi1)")

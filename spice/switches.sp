@@ -78,7 +78,8 @@ XCH5 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH6 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH7 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCH8 OUT    HOLD   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-* estimated plate parasitics, as in intcap
+* estimated plate parasitics, which the kit's MIM model lacks: metal3
+* bottom plate about 6 fF a unit, top plate about 1 fF
 CPCHB HOLD  VSS  48f
 CPCHT OUT   VSS  8f
 
