@@ -24,7 +24,10 @@ PORTS_phase_gen      := VPWR VGND CLK PHI1 PHI1E PHI2 PHI2E STROBE
 SOURCE_column_logic   := rtl/column_logic.sv
 SOURCE_column_front   := rtl/column_logic.sv
 SOURCE_column_counter := rtl/column_logic.sv
-SOURCE_phase_gen      := rtl/phase_gen.sv
+SOURCE_phase_gen      := rtl/phase_gen.sv rtl/phase_delay.sv
+
+# hand-written stages that the logic instances as black boxes
+STAGES := spice/phase_delay.sp
 
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
@@ -48,7 +51,7 @@ $(LOGIC)/%.json: $$(SOURCE_$$*)
 	@mkdir -p $(LOGIC)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC)/$*.yosys.log -p "\
 	  read_liberty -lib $(LIBERTY); \
-	  read_slang $< --top $*; \
+	  read_slang $(SOURCE_$*) --top $*; \
 	  hierarchy -check -top $*; \
 	  synth -flatten -top $*; \
 	  dfflibmap -liberty $(LIBERTY); \
@@ -58,9 +61,9 @@ $(LOGIC)/%.json: $$(SOURCE_$$*)
 	  write_verilog -noattr $(LOGIC)/$*.v; \
 	  write_json $@"
 
-$(LOGIC)/%.sp: $(LOGIC)/%.json flow/logic_netlist.py
+$(LOGIC)/%.sp: $(LOGIC)/%.json flow/logic_netlist.py $(STAGES)
 	$(PYTHON) flow/logic_netlist.py $< $(KIT_SPICE) $* $@ \
-	  --source $(SOURCE_$*) --ports "$(PORTS_$*)"
+	  --source "$(SOURCE_$*)" --ports "$(PORTS_$*)" --stages $(STAGES)
 
 # ----------------------------------------------------------------------------
 # Gate-level counter replayed by the conversion bench
@@ -84,7 +87,7 @@ tb: counter reset
 counter: $(TB_BUILD)/column_logic_tb.vvp
 	$(VVP) -n $<
 
-$(TB_BUILD)/column_logic_tb.vvp: tb/column_logic_tb.sv tb/cell_models.sv rtl/column_logic.sv rtl/phase_gen.sv
+$(TB_BUILD)/column_logic_tb.vvp: tb/column_logic_tb.sv tb/cell_models.sv rtl/column_logic.sv rtl/phase_gen.sv rtl/phase_delay.sv
 	@mkdir -p $(TB_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s column_logic_tb $^
 

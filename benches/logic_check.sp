@@ -12,12 +12,12 @@ Vdd  vpwr 0 {vdd}
 * ----------------------------------------------------------------------------
 
 * 40 MHz phases placed as the phase generator places them at tt (phases
-* bench): cycle k starts at 10 + 25 k ns, phi1 from 3.4 to 14.7 ns, phi2
-* from 16.2 to 27 ns, 0.2 ns edges through 100 Ohm. Left out here, the
-* generator's delay chains no longer set the time step.
-Vphi1 phi1_source 0 pulse(0 {vdd} 13.4n 0.2n 0.2n 11.1n 25n)
+* bench): cycle k starts at 10 + 25 k ns, phi1 from 3.8 to 14.8 ns, phi2
+* from 16.5 to 27.2 ns, 0.2 ns edges through 100 Ohm. Left out here, the
+* generator's delay stages no longer set the time step.
+Vphi1 phi1_source 0 pulse(0 {vdd} 13.7n 0.2n 0.2n 10.9n 25n)
 Rphi1 phi1_source phi1 100
-Vphi2 phi2_source 0 pulse(0 {vdd} 26.2n 0.2n 0.2n 10.6n 25n)
+Vphi2 phi2_source 0 pulse(0 {vdd} 26.4n 0.2n 0.2n 10.5n 25n)
 Rphi2 phi2_source phi2 100
 
 * Clear in cycle 0

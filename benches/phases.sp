@@ -1,39 +1,66 @@
 * ----------------------------------------------------------------------------
-* phases.sp  --  non-overlapping phases from the kit delay cells
+* phases.sp  --  non-overlapping phases inside the channel
 * ----------------------------------------------------------------------------
 
-.include ../build/logic/phase_gen.sp
+.include ../spice/channel.sp
 
-* Supply
-Vdd  vpwr 0 {vdd}
+* ============================================================================
+* Conditions
+* ============================================================================
 
-* 40 MHz clock, 1 ns edges through 1 kOhm, first rise at 10 ns
-Vclk clk_source 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
-Rclk clk_source clk 1k
+* The generator drives the channel's own switch gates, local drivers,
+* comparator and front logic, which load the phases unequally; 50 fF
+* stand-ins read the gaps up to 0.45 ns long at ss. The channel converts
+* a mid-scale input with EN high while the gaps are read in cycle 3.
+.param fclk  = 10e6
+.param tcyc  = {1/fclk}
+.param twarm = 1u
+.param tedge = 1n
 
-Xphases vpwr 0 clk phi1 phi1e phi2 phi2e strobe phase_gen
+VDDA  vdda  0 {vdd}
+VDDD  vddd  0 {vdd}
+VREFP refp_s 0 1.10
+VREFN refn_s 0 0.20
+VCM   vcm_s  0 0.70
+VCOL  col_s  0 0.65
+RREFP refp_s vrefp 50
+RREFN refn_s vrefn 50
+RVCM  vcm_s  vcm   50
+RCOL  col_s  col   1k
 
-* switch gates on each phase, comparator latch on the strobe
-Cphi1   phi1   0 50f
-Cphi1e  phi1e  0 50f
-Cphi2   phi2   0 50f
-Cphi2e  phi2e  0 50f
-Cstrobe strobe 0 20f
+* clock from twarm, 1 ns edges through 1 kOhm; CLR and RST fall before it
+VCLK  clk_s 0 PULSE(0 {vdd} {twarm} {tedge} {tedge} {tcyc/2-tedge} {tcyc})
+VCLR  clr_s 0 PWL(0 {vdd} {twarm/2} {vdd} {twarm/2+tedge} 0)
+VRST  rst_s 0 PWL(0 {vdd} {twarm/2} {vdd} {twarm/2+tedge} 0)
+VEN   en_s  0 PWL(0 0 {twarm/2} 0 {twarm/2+tedge} {vdd})
+RCLK  clk_s clk 1k
+RCLR  clr_s clr 1k
+RRST  rst_s rst 1k
+REN   en_s  en  1k
 
-* Phase edges take about 0.1 ns: with the default truncation error the
-* steps straddle them and the gaps read up to 0.2 ns long
-.option trtol=1 klu
+XDUT vdda vddd 0 col vrefp vrefn vcm clk clr rst 0 en 0 dec clearb countb channel_core
+
+* counter pin loads, as in the conversion bench
+CLCNT countb 0 1.75f
+CLEN  en     0 4.5f
+CLCLR clearb 0 43f
+
+* ============================================================================
+* Run
+* ============================================================================
+
+.option klu method=gear
 
 .control
 set num_threads=1
-save v(vpwr) v(phi1) v(phi1e) v(phi2) v(phi2e) v(strobe)
-tran 0.1n 160n 0 1n
+save v(vddd) v(xdut.phi1) v(xdut.phi1e) v(xdut.phi2) v(xdut.phi2e) v(xdut.strobe)
+tran 0.1n 1.45u 0 1n
 
 * Threshold from the supply
-meas tran supply find v(vpwr) at=1n
+meas tran supply find v(vddd) at=0.9u
 let half = supply / 2
 
-* Gaps and widths in cycle 4 (clock rises at 110 ns)
+* Gaps and widths in cycle 3 (clock rises at 1.3 us)
 * A missed crossing leaves 1 s and fails the gap rows
 let phi2_fall   = 1
 let phi1_rise   = 1
@@ -43,14 +70,14 @@ let phi1e_fall  = 1
 let phi2e_fall  = 1
 let strobe_rise = 1
 let phi2_next   = 1
-meas tran phi2_fall   when v(phi2)=half   fall=5
-meas tran phi1_rise   when v(phi1)=half   rise=5
-meas tran phi1_fall   when v(phi1)=half   fall=5
-meas tran phi2_rise   when v(phi2)=half   rise=5
-meas tran phi1e_fall  when v(phi1e)=half  fall=5
-meas tran phi2e_fall  when v(phi2e)=half  fall=5
-meas tran strobe_rise when v(strobe)=half rise=5
-meas tran phi2_next   when v(phi2)=half   fall=6
+meas tran phi2_fall   when v(xdut.phi2)=half   fall=1 from=1.29u
+meas tran phi1_rise   when v(xdut.phi1)=half   rise=1 from=1.29u
+meas tran phi1_fall   when v(xdut.phi1)=half   fall=1 from=1.29u
+meas tran phi2_rise   when v(xdut.phi2)=half   rise=1 from=1.29u
+meas tran phi1e_fall  when v(xdut.phi1e)=half  fall=1 from=1.29u
+meas tran phi2e_fall  when v(xdut.phi2e)=half  fall=1 from=1.29u
+meas tran strobe_rise when v(xdut.strobe)=half rise=1 from=1.29u
+meas tran phi2_next   when v(xdut.phi2)=half   fall=2 from=1.29u
 
 let gap_2_to_1 = (phi1_rise - phi2_fall) * 1e9
 let gap_1_to_2 = (phi2_rise - phi1_fall) * 1e9

@@ -7,6 +7,7 @@
 .include ota.sp
 .include bias.sp
 .include comparator.sp
+.include phase_delay.sp
 .include ../build/logic/column_front.sp
 .include ../build/logic/column_counter.sp
 .include ../build/logic/phase_gen.sp

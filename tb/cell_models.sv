@@ -13,10 +13,6 @@ module sky130_fd_sc_hd__inv_1 (input A, output Y);
   assign #0.03 Y = ~A;
 endmodule
 
-module sky130_fd_sc_hd__clkinv_1 (input A, output Y);
-  assign #0.03 Y = ~A;
-endmodule
-
 module sky130_fd_sc_hd__nand3_1 (input A, B, C, output Y);
   assign #0.05 Y = ~(A & B & C);
 endmodule
@@ -43,10 +39,6 @@ endmodule
 
 module sky130_fd_sc_hd__clkdlybuf4s50_1 (input A, output X);
   assign #0.33 X = A;
-endmodule
-
-module sky130_fd_sc_hd__clkdlybuf4s25_1 (input A, output X);
-  assign #0.19 X = A;
 endmodule
 
 // Transparent latch, reset low
