@@ -4,14 +4,21 @@ comparator: 1 mV decisions at 0.475, 0.70 and 0.925 V common mode
 * ----------------------------------------------------------------------------
 
 .include ../spice/comparator.sp
+.include ../spice/bias.sp
 
 * supplies
 VVDDA   VDDA    VSS     {vdd}
 VVDDD   VDDD    VSS     {vdd}
 VVSS    VSS     0       0
 
-* bias sink, as the bias block's mirror
-IBIAS   IBIAS   VSS     5u
+* bias block on its own supply source, so preamp_ua is the comparator's
+* alone; its OTA output sinks into the level of the OTA's bias diode
+VVBIAS  VDDAB   VSS     {vdd}
+XBIAS   VDDAB   VSS     IBOTA   IBCMP   bias
+VIBOTA  IBOTA   VSS     {vdd-0.7}
+VIBCMP  IBIAS   IBCMP   0
+CWIBO   IBOTA   VSS     10f
+CWIBC   IBCMP   VSS     10f
 
 * strobe, phi1e-like: rises at 100 ns + k 100 ns, high 45 ns
 VSTROBE STROBES VSS     pulse(0 {vdd} 99.9n 0.2n 0.2n 44.8n 100n)
@@ -43,7 +50,8 @@ XLOADQ  Q       VSS VSS VDDD VDDD QLOAD  sky130_fd_sc_hd__inv_1
 XLOADQB QB      VSS VSS VDDD VDDD QBLOAD sky130_fd_sc_hd__inv_1
 
 .control
-save v(strobe) v(q) v(qb) v(inp) v(inps) v(vddd) i(vvdda)
+set num_threads=1
+save v(strobe) v(q) v(qb) v(inp) v(inps) v(vddd) i(vvdda) i(vibcmp) i(vibota)
 tran 20p 2360n
 let kickv = v(inp) - v(inps)
 
@@ -120,12 +128,26 @@ end
 let ia = 1
 meas tran ia AVG i(vvdda) FROM=300n TO=2300n > /dev/null
 
+* bias block outputs, sunk from the preamp mirror and the OTA level
+let ibc = -1
+let ibo = 1
+meas tran ibc AVG i(vibcmp) FROM=300n TO=2300n > /dev/null
+meas tran ibo AVG i(vibota) FROM=300n TO=2300n > /dev/null
+
 let decide_ns       = worst*1e9
 let wrong_decisions = wrong
 let preamp_ua       = -ia*1e6
 let kickback_uv     = kick*1e6
+let ibcmp_ua        = ibc*1e6
+let ibota_ua        = -ibo*1e6
 if ia gt 0
   let preamp_ua = -1
+end
+if ibc lt 0
+  let ibcmp_ua = -1
+end
+if ibo gt 0
+  let ibota_ua = -1
 end
 if worst eq 0
   let decide_ns = 1000
@@ -134,6 +156,8 @@ echo "decide_ns = $&decide_ns"
 echo "wrong_decisions = $&wrong_decisions"
 echo "preamp_ua = $&preamp_ua"
 echo "kickback_uv = $&kickback_uv"
+echo "ibcmp_ua = $&ibcmp_ua"
+echo "ibota_ua = $&ibota_ua"
 .endc
 
 .end
