@@ -17,10 +17,11 @@
 .param tedge   = 1n
 .param vpix    = 3.3
 
-* unloaded column levels, reset then signal, of the five conversions
+* unloaded column levels, reset then signal, of the five conversions;
+* both ends of the 0.25 to 1.05 V window, the first of equal levels
 .param lr1 = 1.050   ls1 = 1.050
 .param lr2 = 1.050   ls2 = 0.850
-.param lr3 = 1.055   ls3 = 0.650
+.param lr3 = 1.050   ls3 = 0.650
 .param lr4 = 1.050   ls4 = 0.450
 .param lr5 = 1.050   ls5 = 0.250
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from .counter import REPLAY, applied_decisions, count_at, crossings, decision_checks, line_events, replay
-from .ideal import GAIN, VR, VREFN, ideal_count, offset_volts, worst_error
+from .ideal import GAIN, VR, VREFN, analog_error, ideal_count, offset_volts, worst_error
 from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
 GAP = 4
@@ -95,8 +95,11 @@ def figures(cycles, results, slips):
     if not zero:
         raise BadInput("no input has equal reset and signal levels, so no offset can be read")
     step = GAIN * VR
+    analog = [analog_error(r.count, r.level_reset - VREFN, r.level_signal - VREFN, r.residue_final, cycles)
+              for r in results]
     found = {
         "error_counts": worst_error([r.count for r in results], [r.ideal for r in results]),
+        "analog_error_counts": max(abs(error) for error in analog),
         "counter_error": worst_error([r.count for r in results], [r.applied for r in results]),
         "decision_slips": slips[0],
         "wrong_decisions": slips[1],
@@ -116,6 +119,7 @@ def figures(cycles, results, slips):
     for number, result in enumerate(results, 1):
         found[f"count_{number}"] = result.count
         found[f"ideal_{number}"] = result.ideal
+        found[f"analog_error_{number}"] = analog[number - 1]
         found[f"applied_{number}"] = result.applied
         found[f"residue_{number}_before_flip_v"] = result.residue_before_flip
         found[f"residue_{number}_after_flip_v"] = result.residue_after_flip

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import dataclasses
+import math
 
 VREFP = 1.10
 VREFN = 0.20
@@ -42,9 +43,23 @@ def ideal_count(x_reset, x_signal, cycles, a=GAIN, vr=VR, flip=True):
     return Conversion(d_reset - d_signal, d_reset, d_signal, v_reset, v_signal)
 
 
+def analog_error(count, x_reset, x_signal, signal_residue, cycles, a=GAIN, vr=VR):
+    """D - N (x_R - x_S)/Vr - V_S/(a Vr) in counts, zero for ideal parts.
+
+    The count's identity holds exactly for ideal parts, so what is left is
+    the loop's analog error, free of the quantisation step.
+    """
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, not {cycles}")
+    values = [count, x_reset, x_signal, signal_residue]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ValueError(f"count, levels and residue must be finite numbers: {values}")
+    return count - cycles * (x_reset - x_signal) / vr - signal_residue / (a * vr)
+
+
 def offset_volts(count, signal_residue, cycles, a=GAIN, vr=VR):
     """Residual offset after CDS at a zero input: (D - V_S/(a Vr)) Vr/N."""
-    return (count - signal_residue / (a * vr)) * vr / cycles
+    return analog_error(count, 0.0, 0.0, signal_residue, cycles, a, vr) * vr / cycles
 
 
 def worst_error(counts, ideals):

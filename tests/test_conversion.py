@@ -12,7 +12,7 @@ LENGTH = 2 * CYCLES + 7
 PERIOD = 100e-9
 WARM = 10 * PERIOD
 STEP = 5e-9
-LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.055, 0.65), (1.05, 0.45), (1.05, 0.25)]
+LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.05, 0.65), (1.05, 0.45), (1.05, 0.25)]
 
 
 def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0, slip=None,
@@ -24,7 +24,8 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
     The comparator decides 5% of a cycle after its start and DEC follows at
     10%, inside phi1; a glitch is a 10 ns pulse at the given time. kick maps
     (conversion, cycle) to COL's offset from its level through that phi1,
-    which ends after phi1e.
+    which ends after phi1e. final is the residue after the last signal
+    phi2, one for all conversions or a list of one each.
     """
     counts = counts or [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
     (folder / "run.log").write_text(
@@ -41,7 +42,7 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
         reset, signal = LEVELS[index]
         level = reset if cycle < CYCLES + 2.5 else signal
         v = residue if cycle < CYCLES + 2.5 else (-residue if flip else residue)
-        v = final if cycle > 2 * CYCLES + 5 else v
+        v = (final[index] if isinstance(final, list) else final) if cycle > 2 * CYCLES + 5 else v
         out = 0.7 + v + out_swing * (1 if int(cycle) % 2 else -1)
         clear = time < WARM or cycle < 1.02 or cycle >= LENGTH - 0.25
         en = 2.02 <= cycle < CYCLES + 2.02 or CYCLES + 6.02 <= cycle < 2 * CYCLES + 6.02
@@ -71,9 +72,10 @@ def test_ideal_run_reads_zero_error(tmp_path, capsys):
     assert conversion.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["error_counts"] == "0"
+    assert float(printed["analog_error_counts"]) < 1
     assert float(printed["flip_error_pct"]) == pytest.approx(0, abs=1e-6)
     assert float(printed["col_min_v"]) == pytest.approx(0.25)
-    assert float(printed["col_max_v"]) == pytest.approx(1.055)
+    assert float(printed["col_max_v"]) == pytest.approx(1.05)
     assert float(printed["out_max_v"]) == pytest.approx(0.8, abs=1e-6)
     assert float(printed["out_min_v"]) == pytest.approx(0.6, abs=1e-6)
     assert float(printed["cpu_s_per_conversion"]) == pytest.approx(10)
@@ -105,6 +107,33 @@ def test_worst_error_in_either_place(tmp_path, capsys, wrong):
     make_run(tmp_path, counts)
     assert conversion.main([str(tmp_path)]) == 0
     assert "error_counts = 2" in capsys.readouterr().out
+
+
+# Four cycles; N (x_R - x_S)/Vr is 0, 8/9, 16/9, 24/9 and 32/9 over the
+# five inputs, and V_S/(a Vr) is 0.1 count for 22.5 mV. A doubled a or Vr
+# moves every error by 0.1 count or more, a swapped sign by 0.2 or more.
+@pytest.mark.parametrize("counts, finals, errors, worst", [
+    ([0, 1, 2, 3, 4], [0.0225, 0.045, 0.045, 0.045, -0.045],
+     [-0.1, -0.088889, 0.022222, 0.133333, 0.644444], 0.644444),
+    ([-1, 1, 2, 3, 4], [0.0225, 0.045, 0.045, 0.045, 0.045],
+     [-1.1, -0.088889, 0.022222, 0.133333, 0.244444], 1.1)])
+def test_analog_error_known_answer(tmp_path, capsys, counts, finals, errors, worst):
+    make_run(tmp_path, counts, final=finals)
+    assert conversion.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [int(printed[f"count_{n}"]) for n in range(1, 6)] == counts
+    assert [float(printed[f"analog_error_{n}"]) for n in range(1, 6)] == pytest.approx(errors, abs=2e-6)
+    assert float(printed["analog_error_counts"]) == pytest.approx(worst, abs=2e-6)
+
+
+def test_garbled_residue_fails(tmp_path):
+    # VG unreadable in the last row, where the final residue is read
+    make_run(tmp_path)
+    data = tmp_path / "conversion.dat"
+    rows = [row.split() for row in data.read_text().splitlines()]
+    rows[-1][3] = "nan"
+    data.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    assert conversion.main([str(tmp_path)]) != 0
 
 
 def test_dead_flip_shows(tmp_path, capsys):

@@ -4,7 +4,7 @@
 
 import pytest
 
-from ourcolsd.ideal import GAIN, VR, ideal_count, offset_volts, twos_complement, worst_error
+from ourcolsd.ideal import GAIN, VR, analog_error, ideal_count, offset_volts, twos_complement, worst_error
 
 # Column levels 1.05 V reset and 1.05 to 0.25 V signal, N = 64: the reset
 # phase counts 60 and leaves 0.444 a Vr, and the five counts step by 14.
@@ -40,6 +40,38 @@ def test_offset_is_not_count_plus_residue():
     result = ideal_count(0.505, 0.5, 64)
     plus = (result.count + result.signal_residue / (GAIN * VR)) * VR / 64
     assert abs(plus - 5e-3) > 1e-3
+
+
+# Four cycles, reset 0.85 V and signal 0.05 V above VREFN, D = 4, V_S =
+# -45 mV: 4 - 4 (0.8/0.9) + 0.045/0.225. A doubled a reads 0.5444, a
+# doubled Vr 2.3222, a swapped residue sign 0.2444, swapped levels 7.7111.
+def test_analog_error_known_answer():
+    assert analog_error(4, 0.85, 0.05, -0.045, 4) == pytest.approx(0.644444, abs=1e-6)
+    assert analog_error(-1, 0.85, 0.85, 0.0225, 4) == pytest.approx(-1.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("reset, signal", [(1.05, 1.05), (1.05, 0.85), (1.05, 0.65), (0.7311, 0.2457), (0.25, 0.25)])
+def test_analog_error_of_ideal_parts_is_zero(reset, signal):
+    result = ideal_count(reset - 0.2, signal - 0.2, 64)
+    assert analog_error(result.count, reset - 0.2, signal - 0.2, result.signal_residue, 64) == pytest.approx(0, abs=1e-9)
+
+
+def test_dead_flip_reads_twice_the_reset_residue():
+    # reset 1.05 V leaves 4/9 of a Vr, so a dead flip reads -8/9 count at
+    # every signal level, though the count itself does not move
+    for signal in (1.05, 0.65, 0.25):
+        working = ideal_count(0.85, signal - 0.2, 64)
+        dead = ideal_count(0.85, signal - 0.2, 64, flip=False)
+        assert analog_error(dead.count, 0.85, signal - 0.2, dead.signal_residue, 64) == pytest.approx(-8 / 9, abs=1e-9)
+        assert dead.count == working.count
+
+
+@pytest.mark.parametrize("count, reset, residue, cycles", [
+    (1, 0.5, float("nan"), 64), (1, float("inf"), 0.0, 64), (None, 0.5, 0.0, 64), (1, "0.5", 0.0, 64),
+    (1, 0.5, 0.0, 0)])
+def test_analog_error_refuses_garbled_input(count, reset, residue, cycles):
+    with pytest.raises(ValueError):
+        analog_error(count, reset, 0.5, residue, cycles)
 
 
 def test_worst_error_in_both_orders():
