@@ -111,7 +111,7 @@ def test_worst_error_in_either_place(tmp_path, capsys, wrong):
 
 # Four cycles; N (x_R - x_S)/Vr is 0, 8/9, 16/9, 24/9 and 32/9 over the
 # five inputs, and V_S/(a Vr) is 0.1 count for 22.5 mV. A doubled a or Vr
-# moves every error by 0.1 count or more, a swapped sign by 0.2 or more.
+# moves every error by 0.05 count or more, a swapped sign by 0.2 or more.
 @pytest.mark.parametrize("counts, finals, errors, worst", [
     ([0, 1, 2, 3, 4], [0.0225, 0.045, 0.045, 0.045, -0.045],
      [-0.1, -0.088889, 0.022222, 0.133333, 0.644444], 0.644444),

@@ -44,7 +44,7 @@ def test_offset_is_not_count_plus_residue():
 
 # Four cycles, reset 0.85 V and signal 0.05 V above VREFN, D = 4, V_S =
 # -45 mV: 4 - 4 (0.8/0.9) + 0.045/0.225. A doubled a reads 0.5444, a
-# doubled Vr 2.3222, a swapped residue sign 0.2444, swapped levels 7.7111.
+# doubled Vr 2.3222, a swapped residue sign 0.2444, swapped levels 7.7556.
 def test_analog_error_known_answer():
     assert analog_error(4, 0.85, 0.05, -0.045, 4) == pytest.approx(0.644444, abs=1e-6)
     assert analog_error(-1, 0.85, 0.85, 0.0225, 4) == pytest.approx(-1.1, abs=1e-9)
