@@ -129,8 +129,8 @@ The subcircuit ``channel`` in ``spice/channel.sp`` has the ports below.
      -
    * - COL
      - analog input
-     - 0.20 to 1.10 V
-     - column line
+     - 0.25 to 1.05 V
+     - column line, 50 mV inside the references
    * - VREFP, VREFN
      - reference
      - 1.10 V, 0.20 V
@@ -155,6 +155,16 @@ The subcircuit ``channel`` in ``spice/channel.sp`` has the ports below.
      - digital output
      -
      - latched decision, for test
+
+The column window ends 50 mV inside each reference. At COL = VREFN
+(x = 0) and COL = VREFP (x = Vr) the loop sits on its overload edges,
+where a per-cycle offset c = (Cs + Cr)/Cf Vos = 0.5 Vos, or a Cr/Cs
+mismatch, walks the integrator out of its swing (32 mV below it after 64
+cycles for Vos = 1 mV) and CDS no longer cancels the offset; the 50 mV
+covers several sigma of offset and injection. A full 0.8 V difference
+therefore needs a reset level of 1.05 V, and a lower reset level leaves a
+smaller usable difference. The conversion benches place the unloaded
+reset level at 1.05 V and signal levels down to 0.25 V.
 
 4 Blocks
 ========
@@ -200,9 +210,11 @@ size are beside the devices in the SPICE files.
      - decision latch, DAC select, 12-bit ripple counter with bit inversion
      - 502 MOS as kit cells
    * - phase generator
-     - rtl/phase_gen.sv
-     - phi1, phi1e, phi2, phi2e, strobe from CLK by kit delay cells
-     - 116 MOS as kit cells
+     - rtl/phase_gen.sv, spice/phase_delay.sp
+     - phi1, phi1e, phi2, phi2e, strobe from CLK through two RC delay
+       stages (res_high_po into a MIM capacitor, one inverter each) and
+       kit gates
+     - 48 MOS, 2 resistors, 2 MIM
 
 5 Characteristics
 =================

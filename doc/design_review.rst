@@ -12,7 +12,7 @@ ourcolsd design review findings
 The plan, and later the first channel, were reviewed against the
 specification by working concrete cases at the limits. The tables below
 keep each fault that was shown, its severity, the fix now in the design,
-and the test or run that covers it. Results are kept in section 3.
+and the test or run that covers it. Results are kept in section 4.
 
 .. list-table::
    :header-rows: 1
@@ -28,8 +28,8 @@ and the test or run that covers it. Results are kept in section 3.
        level, and at ss the 0.6 and 0.8 V inputs fell below VREFN, so the
        count saturated.
      - serious
-     - Column window 0.20 to 1.10 V, VREFN 0.20 V, VREFP 1.10 V, reset level
-       1.05 V. Bench pixel of 3.3 V devices with a native follower on a
+     - Column window 0.25 to 1.05 V (R32), VREFN 0.20 V, VREFP 1.10 V,
+       reset level 1.05 V. Bench pixel of 3.3 V devices with a native follower on a
        3.3 V rail; FD drive from a replica servo at each corner.
      - conversion bench, rows ``col_min`` and ``col_max`` on the unloaded
        replica levels at every corner.
@@ -105,11 +105,13 @@ and the test or run that covers it. Results are kept in section 3.
        At reset 1.055 V and signal 0.65 V a working flip gives 29 and no
        flip 27.
      - serious
-     - The third input is reset 1.055 V, signal 0.65 V; the bench reads V
-       before and after FLIP and the row ``flip_error`` holds
-       ``|V after + V before|`` within 5% of a Vr.
-     - conversion bench, row ``flip_error``; ``tests/test_ideal.py``
-       (29 against 27).
+     - The bench reads V before and after FLIP and the row ``flip_error``
+       holds ``|V after + V before|`` within 5% of a Vr; a dead flip also
+       shows as -8/9 count of analog error at every input. The third input
+       first sat at reset 1.055 V so that a dead flip moved its count,
+       which put it outside the column window (R32); it is now 1.05 V.
+     - conversion bench, rows ``flip_error``; ``analog_error_counts``;
+       ``tests/test_ideal.py``.
    * - S2
      - FLIP read as a pulse by the sequencer and as a level by the switches
        would swap the plates back in the second gap cycle.
@@ -234,7 +236,105 @@ found in this design (P1).
        example a buffer that precharges Cs early in phi1.
      - row ``col_settle`` at every corner and sample; ``conv_20mhz``.
 
-3 Results
+3 Findings on the drawn core
+============================
+
+The channel with the OTA, comparator and capacitor array drawn and
+extracted (commit da96488) was read against the specification and the
+plan, each fault shown by a run at one corner; the changed plan was read
+again. The table below keeps those findings (R23 to R29) and the ones on
+the changed plan (R30 to R33).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The settling bench stepped one way only. The falling step of the
+       same size (COL at VREFN, decision 1) took 42.3 ns at tt, 47.8 at ss
+       and 50.6 at ff against 40: the whole tail enters one fold node, its
+       cascode cuts off and the PMOS load turns off.
+     - serious
+     - Settling bench stepping both ways from V = 0 and printing the
+       worse; the OTA's branches planned so that none cuts off (open).
+     - ``settling`` at every corner, both directions.
+   * - R24
+     - The OTA gain held 66 dB only at the locked corners and only over
+       exactly 0.475 to 0.925 V: 55.4 dB at ff, 1.62 V, 85 C and 64.7 dB
+       at ss, 85 C at the top of the swing.
+     - serious
+     - Gain read over the swing plus 15 mV at the locked corners and at
+       both crossings, kept as rows; output headroom re-planned (open).
+     - ``ota_gain`` and its crossing rows.
+   * - R25
+     - With HOLD floating between the fall of phi2e and DONE the loop has
+       48.2 deg at tt and 44.2 at ff, a configuration ``ota_loop`` did not
+       check.
+     - moderate
+     - A fourth loop configuration, 60 deg in each (open).
+     - ``ota_loop``, least of four.
+   * - R26
+     - An XSPICE bridge for the sequencer would more than double the
+       conversion's time points.
+     - serious
+     - The sequencer's levels come as PWL from an Icarus run of its RTL
+       before the transient, checked at the channel's pins after it.
+     - the sequencer's pin check, when built.
+   * - R27
+     - The count rows cannot show margin: an offset of 0.06 count moved
+       the zero input across a decision edge at tt.
+     - moderate
+     - The conversion bench prints the analog error in counts,
+       D - N (x_R - x_S)/Vr - V_S/(a Vr), for each input and its worst.
+     - ``analog_error_counts`` at every corner; ``tests/test_ideal.py``
+       and ``tests/test_conversion.py``.
+   * - R28
+     - The stock flow removes buffers, so delay cells that set a pulse
+       width could be stripped without STA objecting.
+     - moderate
+     - Delay cells kept (dont_touch) and counted in the routed netlist.
+     - the flow bench, when built.
+   * - R29
+     - The comparator bench fed the preamp an ideal 5 uA; the bias block
+       gives 6.5 uA at ff and less at ss.
+     - minor
+     - The comparator bench takes its bias from the bias block.
+     - ``comparator_delay`` and ``comparator_errors`` at every corner.
+   * - R30
+     - Scaling every OTA branch to put the sinks above the tail took the
+       OTA to about 247 uA and cost 6 dB of gain.
+     - serious
+     - Branch currents planned from measured figures inside 500 uW (open).
+     - ``power``, ``ota_gain``, ``settling``.
+   * - R31
+     - The CPU caps summed to 200 only by rounding; a chain of forty inv_1
+       saved only 6% of a conversion.
+     - serious
+     - The phase generator's delay is one RC ramp into one inverter a
+       stage (``spice/phase_delay.sp``), with its gap rows at every
+       corner and sample.
+     - ``cpu_s_per_conversion`` of every conversion run; the CI CPU total;
+       ``phase_gap`` and ``phase_gap_max``.
+   * - R32
+     - A column window ending on the references puts the loop on its
+       overload edges, where a per-cycle offset no longer cancels.
+     - serious
+     - Window 0.25 to 1.05 V; the conversion inputs reach both ends.
+     - rows ``col_min`` and ``col_max`` at 0.25 and 1.05 V.
+   * - R33
+     - The accuracy budget allowed 0.05% of column error while 0.55 to
+       1.08% was measured.
+     - moderate
+     - Budget redone with the measured kick; the datasheet states the
+       column load; ``col_settle`` stays open.
+     - ``col_settle`` and ``analog_error_counts`` at every corner.
+
+4 Results
 =========
 
 The results below are from the sign-off run inside ``.ci/run`` on a clean

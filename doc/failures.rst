@@ -110,6 +110,46 @@ unless a note names the sign-off run inside ``.ci/run``.
    155.3 s, so the machine's own spread is as large as the rise. Cause not
    found; open (``ci-cpu`` in the pending list).
 
+1.13 Phase generator's delay chain cost most of a conversion
+   The phase generator delayed CLK through eight clkdlybuf4s50 and s25
+   cells and four inverters, twelve stages switching one after another
+   about 0.3 ns apart after each CLK edge. Their slow internal nodes made
+   short steps and rejected points: one 8+8 conversion at tt took 70 s
+   of analysis with them, 33 s with the two delays replaced by ideally
+   delayed pulses (a measurement only), on copies of the deck run side by
+   side. Fix: each delay is one RC ramp into one inverter
+   (``spice/phase_delay.sp``, 48 squares of res_high_po on 0.10 pF of
+   MIM). The same 8+8 conversion took 40 s, and one 64+64 conversion at
+   tt 210 s against 350 s (258 against 405 s in an earlier pair), each
+   pair run side by side on the shared machine (``signoff sim`` of
+   ``conversion`` with one input, this design and commit da96488). A
+   weaker drive or restore inverter in the stage changed the cost by
+   less than 5%.
+
+1.14 Phase gaps read long with stand-in loads
+   The ``phases`` bench loaded each phase with 50 fF. Inside the channel
+   the phases drive the switch gates, local drivers, comparator and front
+   logic, and the gap read shorter: 1.38 ns at tt and 1.91 ns at ss in
+   the settling bench, against 1.61 and 2.34 ns in the ``phases`` bench.
+   Fix: the ``phases`` bench drives the channel itself, converting a
+   mid-scale input, and reads the gaps at the generator's outputs there.
+
+1.15 Third conversion input outside the column window
+   The third input sat at reset 1.055 V so that a dead flip of Cf would
+   move its count (29 against 27), which put it outside the 0.25 to
+   1.05 V window. With the gain moved by 0.5% or 1 mV of offset the
+   dead-flip count of that input spans 27 to 29, so the check was
+   fragile too. Fix: reset 1.05 V; a dead flip is caught by
+   ``flip_error`` (over 100%) and reads -8/9 count of analog error at
+   every input.
+
+1.16 Comparator bench pessimistic at ss with an ideal bias
+   The comparator bench fed the preamp an ideal 5 uA and decided in
+   3.995 ns at ss. On the bias block's 3.57 uA at ss it decides in
+   2.879 ns: the preamp outputs sit lower, so the StrongARM's PMOS input
+   pair gets more gate drive. Fix: the bench takes its bias from the
+   ``bias`` block, its OTA output held at the OTA diode's level.
+
 2 Circuits
 ==========
 
@@ -233,6 +273,27 @@ unless a note names the sign-off run inside ``.ci/run``.
    61.4 degrees at ff and 70 or more at tt and ss (``ota_loop``, schematic,
    CI run of commit 49160e0).
 
+2.11 Falling step cuts the OTA's mirror off
+   The settling bench stepped one way only. Stepped the other way (COL
+   at VREFN, decision 1) the integrator took 42.3 ns at tt against 40.
+   Probed on the schematic at tt: at rest the tail carries 88 uA, the
+   sinks 59 uA and each cascode branch 15 uA. On the falling step VG
+   jumps to 0.87 V, the pair sends 85 uA into the left fold node, which
+   rises to 1.04 V, and its cascode cuts off; the mirror gate rises from
+   1.21 to 1.42 V, the load falls to about 1 uA, and OUT undershoots by
+   24 mV and recovers by about 35 ns. Both swings also kick the sink bias
+   line, whose current recovers over about 50 ns. Attempts on the
+   schematic, none kept yet: sinks above the tail (no cut-off, 29.1 and
+   30.6 ns at tt, but 62.0 dB at tt and 59.5 dB at ff at 233 uA, and
+   longer devices to recover the gain cost the hold-floating margin); a
+   floor current in the mirror branch (54 ns falling, since it takes
+   slew current); the tail cut below the sinks (45.5 and 46.8 ns, too
+   slow); slew clamps from the fold nodes to ground (lvt clamps leak at
+   ff and 85 C, 46 dB; an lvt clamp on one fold node and a standard one
+   on the other, with about 2 kOhm in series with the output capacitor,
+   25.1 and 36.0 ns at tt but 54.0 ns falling at ss and 41.5 at ff).
+   Open; the OTA's branch currents are re-planned from these figures.
+
 3 Logic
 =======
 
@@ -332,6 +393,18 @@ unless a note names the sign-off run inside ``.ci/run``.
    times in each ff sample and none at tt or ss, and in ff sample 2 DEC
    once differed from the comparator's decision (``wrong_decisions`` 1),
    while the count still equalled the applied decisions; open.
+
+3.11 RC delay stage gaps spread by the restoring inverter
+   The first RC stage restored its ramp with a minimum inverter of one
+   PMOS flavour. Its threshold sat 7.6% below half the supply at ss,
+   -20 C, 1.62 V, and its output took 1.05 ns at ss against 0.21 ns at
+   ff to cross, so the gaps spread from 1.71 ns at ff to 3.66 and 3.77 ns
+   at ss (``phases`` with 50 fF loads). Fix: the restoring inverter is
+   three times wider, with a standard and a low-Vt PMOS in parallel,
+   whose thresholds move in opposite ways over process and temperature:
+   its threshold stays within 1.5% of half the supply at tt, ss and ff,
+   and the gaps read 1.19 to 2.33 ns inside the channel over tt, ss and
+   ff with three mismatch samples each.
 
 4 Layout
 ========

@@ -13,7 +13,9 @@ benches run 64+64.
 
 The circuits are hand-written SPICE subcircuits in `spice/`, the per-column
 logic and phase generator are SystemVerilog in `rtl/` synthesised to
-sky130_fd_sc_hd cells, and the benches are plain ngspice decks in `benches/`.
+sky130_fd_sc_hd cells (the phase generator's two delays are hand-written RC
+stages, `spice/phase_delay.sp`), and the benches are plain ngspice decks in
+`benches/`.
 The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
@@ -39,6 +41,12 @@ The datasheet is `doc/datasheet.rst`.
                                                        D[11:0], DEC
  constant-gm bias with start-up --> OTA, comparator preamp
 ```
+
+The column window is 0.25 to 1.05 V, 50 mV inside VREFN (0.20 V) and VREFP
+(1.10 V). At either reference the loop sits on its overload edge, where a
+per-cycle offset, or a Cr/Cs mismatch, walks the integrator out of its
+swing and is no longer cancelled by CDS, so a full 0.8 V difference needs
+a reset level of 1.05 V.
 
 ## Results
 
