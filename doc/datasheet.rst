@@ -45,6 +45,17 @@ the hold and reset loops stable. The load floats through phi2 and is
 grounded again only once the comparator signals DONE, so the strobe decides
 on the OUT that phi2 left and the kick of the load comes after the decision.
 
+The phase generator delays CLK twice by d through RC stages, each a
+res_high_po resistor charging a MIM capacitor into one inverter, and
+forms phi1 = CLKd1 CLKd2, phi2 = ~CLKd1 ~CLKd2 and the early phases from
+CLK and CLKd2 with kit gates, so the gap between phi1 and phi2 is d. Inside
+the channel d is 1.19 ns at ff to 2.33 ns at ss over three mismatch
+samples at each corner (rows ``phase_gap`` and ``phase_gap_max``), and
+1.12 to 2.19 ns at the crossed corners (section 6). A poly resistor and a
+MIM capacitor spread far less over process, supply and temperature than
+gate delays, and the restoring inverter pairs a standard and a low-Vt
+PMOS so that its threshold stays at half the supply.
+
 The cycle order of one conversion is given below. The sequencer levels
 change about 2 ns after the rising CLK edge.
 
@@ -220,7 +231,7 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
-inside ``.ci/run`` on a clean clone of commit 313b57a. The OTA, the
+inside ``.ci/run`` on a clean clone of commit 498b073. The OTA, the
 comparator and the capacitor array are simulated from their extracted
 layouts; the switch network, bias and logic from the schematic with
 junction areas, and the wiring between blocks as estimated loads, so the
@@ -235,6 +246,14 @@ Cs; the white part of each cycle weighs 2/N, and the phi2 term's flicker
 part below fclk/2 is weighted by the conversion's own transfer. The phi1
 term is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``).
 Each drawn block is also signed off alone in the same CI (section 7).
+
+The conversion rows hold for the bench's column load: a native source
+follower biased by a 20 uA current source, driving 2 pF and 1 kOhm in four
+sections. Its recovery from the kick of Cs sets the largest analog error,
+0.57 to 1.05% of full scale left at the end of phi1 (row ``col_settle``),
+which the conversion runs print as an analog error of 0.24 to 0.45 count
+over the mismatch samples; a heavier column or a weaker follower leaves
+more.
 
 .. table from doc/tables.py
 
@@ -251,19 +270,19 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - Status
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical
      - at most 1
-     - 1
+     - 0
      - count
      - tt
-     - 1
-     - 1
+     - 0
+     - 0
      - met on the schematic
    * - 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch
      - at most 2
-     - 1
-     - count
-     - ss sample 2
      - 0
-     - 1
+     - count
+     - tt sample 1
+     - 0
+     - 0
      - met on the schematic
    * - 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical
      - at most 2
@@ -275,27 +294,27 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - met on the schematic (stretch)
    * - residual offset after CDS, no trim, reported
      - no limit
-     - 878.66
+     - 707.99
      - uV
      - tt
-     - 878.66
-     - 878.66
+     - 707.99
+     - 707.99
      - measured on the schematic (stretch)
    * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 337.23
+     - 345.5
      - uW
      - tt
-     - 337.23
-     - 337.23
+     - 345.5
+     - 345.5
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 38.185
+     - 38.506
      - ns
      - tt
-     - 35.334
-     - 38.185
+     - 35.115
+     - 38.506
      - met on the schematic
    * - OTA DC gain, least over the integrator output swing
      - at least 66
@@ -395,11 +414,11 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - not measured
    * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 5.5625
+     - 5.5096
      - %
      - ff sample 2
-     - 0.82247
-     - 5.5625
+     - 0.54071
+     - 5.5096
      - missed on the schematic
    * - count against the applied decisions, worst input
      - at most 0
@@ -411,38 +430,38 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - met on the schematic
    * - edges of DEC within 1 ns of phi2e high
      - at most 0
-     - 2
-     - count
-     - ff sample 3
      - 0
-     - 2
-     - missed on the schematic
+     - count
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
    * - DEC in phi2 against the comparator 10 ns after its strobe
      - at most 0
      - 1
      - count
-     - ff sample 2
+     - ss sample 2
      - 0
      - 1
      - missed on the schematic
    * - least OUT at the end of an enabled phi2
      - at least 0.475
-     - 0.4766
+     - 0.47646
      - V
-     - ss sample 2
-     - 0.4766
-     - 0.48586
+     - ss sample 3
+     - 0.47646
+     - 0.48483
      - met on the schematic
    * - greatest OUT at the end of an enabled phi2
      - at most 0.925
-     - 0.90569
+     - 0.90368
      - V
      - ff sample 3
-     - 0.90046
-     - 0.90569
+     - 0.90143
+     - 0.90368
      - met on the schematic
    * - least unloaded column level of the inputs
-     - at least 0.2
+     - at least 0.25
      - 0.25
      - V
      - tt sample 1
@@ -450,12 +469,12 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - 0.25
      - met on the schematic
    * - greatest unloaded column level of the inputs
-     - at most 1.1
-     - 1.055
+     - at most 1.05
+     - 1.05
      - V
      - tt sample 1
-     - 1.055
-     - 1.055
+     - 1.05
+     - 1.05
      - met on the schematic
    * - phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors
      - at least 0.8, at most 1.2
@@ -467,19 +486,19 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - met on the schematic
    * - \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample
      - at most 0.05
-     - 1.0795
+     - 1.0487
      - %
      - ss sample 2
-     - 0.55192
-     - 1.0795
+     - 0.56971
+     - 1.0487
      - missed on the schematic
    * - comparator decision on 1 mV after the strobe
      - at most 5
-     - 3.995
+     - 2.8786
      - ns
      - ss
-     - 0.793
-     - 3.995
+     - 0.828
+     - 2.8786
      - met on the schematic
    * - wrong comparator decisions on +-1 mV at three common modes
      - at most 0
@@ -491,19 +510,19 @@ Each drawn block is also signed off alone in the same CI (section 7).
      - met on the schematic
    * - least non-overlap gap between phi1 and phi2
      - at least 1
-     - 1.1226
+     - 1.194
      - ns
-     - ff
-     - 1.1226
-     - 2.4442
+     - ff sample 2
+     - 1.194
+     - 2.239
      - met on the schematic
    * - greatest non-overlap gap between phi1 and phi2
      - at most 3
-     - 2.6673
+     - 2.328
      - ns
-     - ss
-     - 1.1524
-     - 2.6673
+     - ss sample 1
+     - 1.232
+     - 2.328
      - met on the schematic
    * - transistor counter just before the first EN fall, 64 decisions high
      - at least 64, at most 64
@@ -545,7 +564,8 @@ Each drawn block is also signed off alone in the same CI (section 7).
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow, outside CI, by ``make crossed`` on the
-circuits of this commit, with the OTA, comparator and capacitor array
+circuits of commit 498b073 (the RC phase generator, and the comparator bench
+biased by the bias block), with the OTA, comparator and capacitor array
 extracted and the rest schematic, and with no mismatch except the
 counter's two samples. The corners are ss at 1.62 V and 85 C (ss hot), ff
 at 1.98 V and -20 C (ff cold), ff at 1.62 V and 85 C (ff low hot), and the passives
@@ -566,11 +586,11 @@ row's limit are marked with an asterisk.
      - ff, high RC
    * - settling, ns
      - at most 40
-     - 45.2*
-     - 30.3
-     - 38.0
-     - 23.1
-     - 58.0*
+     - 45.6*
+     - 30.1
+     - 38.1
+     - 23.0
+     - 59.1*
    * - OTA gain, dB
      - at least 66
      - 64.7*
@@ -601,11 +621,11 @@ row's limit are marked with an asterisk.
      - 0.73
    * - comparator decision, ns
      - at most 5
-     - 2.24
+     - 2.09
      - 0.82
-     - 1.24
-     - 2.93
-     - 0.85
+     - 1.31
+     - 2.97
+     - 0.81
    * - comparator wrong decisions
      - 0
      - 0
@@ -615,11 +635,11 @@ row's limit are marked with an asterisk.
      - 0
    * - phase gap, ns
      - 1 to 3
-     - 2.22 to 2.31
-     - 1.06 to 1.11
-     - 1.58 to 1.65
-     - 2.44 to 2.67
-     - 1.12 to 1.15
+     - 2.16 to 2.19
+     - 1.12 to 1.24
+     - 1.24 to 1.35
+     - 1.48 to 1.63
+     - 1.97 to 2.00
    * - transistor counter, 64 / -65 / 31
      - exact
      - right
@@ -633,8 +653,9 @@ at ff and 64.7 dB at ss, at OUT = 0.925 V), where the PMOS load and its
 cascode share 0.695 V, and the phase margin at ff falls to 59.3 degrees.
 With high resistors and capacitors at ff the constant-gm bias gives the
 OTA 28% less current than at the locked ff corner (159 against 222 uA,
-``ota_gain``) while the capacitors grow, and settling takes 58.0 ns; at ss
-and 85 C it takes 45.2 ns. The counter, comparator, phases, start-up and
+``ota_gain``) while the capacitors grow, and settling takes 59.1 ns; at ss
+and 85 C it takes 45.6 ns. The settling bench steps upward only; the
+falling step is slower (section 9). The counter, comparator, phases, start-up and
 noise hold at every crossing. The misses are listed in ``signoff/pending``;
 the locked corners stay as they are.
 
@@ -660,17 +681,17 @@ netlist. The table below gives the figures of those runs.
      - 7595
      - 547
      - DC gain 67.2 dB, least of tt, ss, ff (``ota_alone``, 5 uA ideal bias)
-     - ``signoff run signoff/ota.toml``, CI run of commit 313b57a
+     - ``signoff run signoff/ota.toml``, CI run of commit 498b073
    * - comparator
      - 1293
      - 116
-     - decision 3.99 ns at worst (ss); no wrong decision
-     - ``signoff run signoff/comparator.toml``, CI run of commit 313b57a
+     - decision 2.89 ns at worst (ss), biased by the bias block; no wrong decision
+     - ``signoff run signoff/comparator.toml``, CI run of commit 498b073
    * - capacitor array
      - 8320
      - 132
      - Cr/Cs within 0.042%, Cs/Cf within 0.24% of 0.25, worst ff
-     - ``signoff run signoff/intcap.toml``, CI run of commit 313b57a
+     - ``signoff run signoff/intcap.toml``, CI run of commit 498b073
 
 The OTA's rows run in signal order, the PMOS load at the top and the
 input pair at the bottom, symmetric about one axis. The input pair is
@@ -702,13 +723,13 @@ conversion's CPU time against 59 merged ones.
 
 The plot below shows the residue V = OUT - VG at the end of each cycle and
 the counter value through the third input of the conversion bench (reset
-1.055 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
+1.05 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
 ``doc/plots.py`` from the tt run of the conversion bench in the sign-off
-run of section 5 (CI run of commit 313b57a), with the OTA, comparator and
+run of section 5 (CI run of commit 498b073), with the OTA, comparator and
 capacitor array extracted, the other blocks schematic, and the counter
-replayed on its gate-level netlist; that input counted 29 against an
-ideal of 29.
+replayed on its gate-level netlist; that input counted 28 against an
+ideal of 28, with an analog error of -0.18 count.
 
 .. image:: conversion.png
 
@@ -718,19 +739,26 @@ ideal of 29.
 Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
-The channel converts within one count of the ideal count at tt, ss and ff
-with three mismatch samples each, with the OTA, the comparator and the
+The channel converts every input to its ideal count at tt, ss and ff with
+three mismatch samples each, with the OTA, the comparator and the
 capacitor array extracted; the counter equals the applied decisions in
-every run. The column's settling error at the end of phi1 is 0.5 to 1.1%
-of full scale against the plan's 0.05%, a gain error of the same size,
-since the bench column recovers from the kick of Cs with about 22 ns
-(design failures, note 2.9). The flip leaves up to 5.6% of a Vr at ff
-against 5%. Under gear the decision latch can flip inside one time step at
-a CLK edge at ff (note 3.10), and in one ff sample DEC once differed from
-the comparator's decision. At the crossed corners the OTA gain falls at
-the top of the swing at 1.62 V and 85 C, and settling is slow with high
-resistors and capacitors at ff and at ss and 85 C (section 6). A
-conversion costs more than the 100 s of one core budgeted, and the
-per-column logic is 502 transistors against a budget of 400. The
-real-number model, the global sequencer and the OpenROAD flow are not
-built yet.
+every run, and the decision latch no longer flips inside a time step. The
+column's settling error at the end of phi1 is 0.57 to 1.05% of full scale
+against the plan's 0.05%, a gain error of the same size, since the bench
+column (2 pF and 1 kOhm in four sections, a 20 uA native follower)
+recovers from the kick of Cs with about 22 ns (design failures, note
+2.9); it leaves an analog error of up to 0.45 count at full scale. The
+flip leaves up to 5.5% of a Vr at ff against 5%. In one ss sample the
+comparator took about 12 ns on an input within a few millivolts of its
+threshold, so its decision was read late by the check at 10 ns.
+
+The OTA meets its rows only as the benches now show it. Its falling step
+of a Vr settles in 42 to 51 ns, since the mirror branch cuts off (note
+2.11); its gain over the swing plus 15 mV falls to 65.2 dB at ff; with
+HOLD floating its loop has 44 to 48 degrees; and at the crossed corners
+the gain falls at the top of the swing at 1.62 V and 85 C and settling is
+slow with high resistors and capacitors at ff and at ss and 85 C
+(section 6). A conversion costs more than the 90 s of one core budgeted,
+the sign-off CI more than 200 CPU-minutes, and the per-column logic is 502
+transistors against a budget of 400. The real-number model, the global
+sequencer and the OpenROAD flow are not built yet.

@@ -348,9 +348,9 @@ unless a row names another run.
    * - #
      - Result
    * - R1
-     - Unloaded replica levels 0.25 to 1.055 V at tt, ss and ff in every
-       mismatch sample, inside the 0.20 to 1.10 V window: ``col_min`` and
-       ``col_max`` met.
+     - Unloaded replica levels 0.25 to 1.05 V at tt, ss and ff in every
+       mismatch sample, the ends of the 0.25 to 1.05 V window: ``col_min``
+       and ``col_max`` met (CI run of commit 498b073).
    * - R2
      - OUT at the end of the enabled phi2s spans 0.4766 V (ss sample 2) to
        0.9057 V with the drawn blocks extracted (CI run of commit
@@ -368,16 +368,20 @@ unless a row names another run.
        to 72.3 deg over the corners (``ota_loop``, OTA extracted, CI run of
        commit 313b57a): met.
    * - R6
-     - 191 to 204 s of one core a 64+64 conversion in CI against 100 s on
-       an idle machine (open; 172.6 s for one conversion on an idle
-       machine); column logic 502 transistors against 400 (open); the
-       whole ``.ci/run`` of commit 313b57a took 3582 s and 230.4
-       CPU-minutes (open).
+     - 180 to 217 s of one core a 64+64 conversion in the CI run of commit
+       498b073, on a machine that ran the unchanged ``logic_check`` 1.85
+       times slower than the earlier one,
+       against 90 s on an idle machine (open; 141.6 to 200.8 s in three
+       runs of one conversion on that machine idle); column logic 502 transistors against 400
+       (open); the whole ``.ci/run`` of commit 498b073 took 4160 s and
+       256.9 CPU-minutes (open, see R31).
    * - R7
      - Settling 35.3 to 38.2 ns over tt, ss and ff against 40, OTA
        extracted (CI run of commit 313b57a): met.
    * - R8
-     - Gap 1.12 ns at ff to 2.67 ns at ss (``phases``): met.
+     - Gap 1.19 ns at ff to 2.33 ns at ss inside the channel, three
+       mismatch samples at each corner (``phases``, CI run of commit
+       498b073): met.
    * - R9
      - Noise estimate 50.7 to 56.2 uV (worst ff) at 85 C against 60: met
        (see R14).
@@ -385,8 +389,9 @@ unless a row names another run.
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 0.8 to 5.6% of a Vr against 5; open. A dead flip gives
-       more than 100%.
+     - ``flip_error`` 0.5 to 5.5% of a Vr against 5 (CI run of commit
+       498b073); open. A dead flip gives more than 100% and -8/9 count of
+       analog error (``tests/test_ideal.py``).
    * - S2
      - FLIP is a level in the benches and the switch network; the
        sequencer is not built (open).
@@ -406,10 +411,12 @@ unless a row names another run.
    * - R13
      - OUT stays in 0.475 to 0.925 V in all nine runs with the drawn
        blocks extracted, against 0.405 to 1.128 V before (R2).
-       ``wrong_decisions`` 1 at ff sample 2, where the decision latch also
-       flipped inside a time step (open, with ``decision_slips``). Counts
-       within one of ideal at every corner and sample (``conv_corners``
-       met).
+       With the RC phase generator (CI run of commit 498b073) the
+       decision latch flips inside a time step in no run
+       (``decision_slips`` 0); ``wrong_decisions`` 1 at ss sample 2, a
+       comparator decision that took about 12 ns on an input within a few
+       millivolts of its threshold (open). Every input counts its ideal
+       count at every corner and sample (``conv_corners`` met).
    * - R14
      - Estimate by top-plate charge in both phases, ``noise_ktc`` 0.86 to
        0.99 at 85 C (met). With the bias filter and the OTA, comparator
@@ -447,6 +454,39 @@ unless a row names another run.
      - Row ``power_counter`` met at tt; the recorded all-transistor run is
        in R11.
    * - P1
-     - ``col_settle`` 0.55 to 1.08% of 0.8 V against 0.05 (worst ss sample
-       2); 3.9% at tt and 20 MHz, where the conversion holds 2 counts (CI
-       run of commit 313b57a). Open.
+     - ``col_settle`` 0.57 to 1.05% of 0.8 V against 0.05 (worst ss sample
+       2); 4.0% at tt and 20 MHz, where the conversion holds 2 counts (CI
+       run of commit 498b073). Open.
+   * - R23
+     - Cause confirmed on the schematic at tt (design failures, note
+       2.11); the bench change and an OTA that settles both ways are not
+       landed. Open (``settling-falling`` in the pending list).
+   * - R24
+     - Open (``ota-gain-swing``, ``crossed-ota-gain``).
+   * - R25
+     - Open (``hold-floating-margin``); a resistor in series with the
+       OTA's output capacitor gave 61.0 to 72.6 deg on the schematic.
+   * - R26
+     - Not built (the sequencer is part of the model and logic work).
+   * - R27
+     - ``analog_error_counts`` 0.24 to 0.30 at tt, 0.40 to 0.45 at ss and
+       0.28 to 0.35 at ff over the mismatch samples, 2.79 at tt and 20 MHz
+       (CI run of commit 498b073); ``make test`` passes its known-answer
+       tests.
+   * - R28
+     - Not built (the flow is part of the model and logic work).
+   * - R29
+     - Decision 0.83 to 2.89 ns (ss) on the bias block's current, no wrong
+       decision (CI run of commit 498b073): met.
+   * - R30
+     - Open with R23 to R25; power 345.5 uW at tt (CI run of commit
+       498b073).
+   * - R31
+     - One 64+64 conversion at tt took 210 s of analysis against 350 s for
+       the kit delay cells, side by side on a shared machine, and 141.6 to
+       200.8 against 263.7 to 264.9 s each alone on an idle one; gaps met at every corner
+       and sample (R8). The budget of 90 s stays open.
+   * - R32
+     - Met (R1).
+   * - R33
+     - See P1; the datasheet states the column load.

@@ -121,8 +121,11 @@ unless a note names the sign-off run inside ``.ci/run``.
    (``spice/phase_delay.sp``, 48 squares of res_high_po on 0.10 pF of
    MIM). The same 8+8 conversion took 40 s, and one 64+64 conversion at
    tt 210 s against 350 s (258 against 405 s in an earlier pair), each
-   pair run side by side on the shared machine (``signoff sim`` of
-   ``conversion`` with one input, this design and commit da96488). A
+   pair run side by side on the shared machine, and 141.6 to 200.8 s
+   against 263.7 to 264.9 s run alone on the idle machine (``signoff sim``
+   of ``conversion`` with one input, this design and commit da96488). The
+   budget of 90 s is still missed: with ideal pulses the rest of the deck
+   sets the cost. A
    weaker drive or restore inverter in the stage changed the cost by
    less than 5%.
 

@@ -50,37 +50,44 @@ a reset level of 1.05 V.
 
 ## Results
 
-The channel converts within one count of the ideal count at tt, ss and ff
-with three mismatch samples each; the counter equals the decisions that
+The channel converts every input to its ideal count at tt, ss and ff with
+three mismatch samples each, and the counter equals the decisions that
 the DAC applied in every run. Settling, gain, phase margin, noise,
 start-up and power are met at every corner they name, with the OTA, the
 comparator and the capacitor array simulated from their extracted layouts
 and the switch network, bias and logic from the schematic. It is not
-signed off yet: the design's own rows on the flip, the column's settling
-and the decision latch's flips under gear are open, and the model, the
-sequencer and the flow are not built. Each drawn block is signed off alone
-by its own configuration (`signoff/ota.toml`, `signoff/comparator.toml`,
-`signoff/intcap.toml`: DRC in KLayout and Magic, LVS, one row on the
-extracted netlist).
+signed off yet. The design's own rows on the flip, the column's settling
+and one late comparator decision are open. The settling, gain and loop
+benches do not yet show every configuration that occurs (the falling
+step, the swing plus 15 mV, HOLD floating), and the OTA misses there (see
+`signoff/pending`). The model, the sequencer and the flow are not built.
+Each drawn block is signed off alone by its own configuration
+(`signoff/ota.toml`, `signoff/comparator.toml`, `signoff/intcap.toml`:
+DRC in KLayout and Magic, LVS, one row on the extracted netlist).
 
 The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
 signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
-313b57a, with the OTA, comparator and capacitor array extracted. "sample
+498b073, with the OTA, comparator and capacitor array extracted. "sample
 N" is a fixed-seed mismatch run. Noise is an estimate
 from `.noise`, since ngspice has no periodic noise analysis. "On the
 schematic" in the status column means that some blocks stay schematic.
+The conversion runs also print the analog error in counts,
+D - N (x_R - x_S)/Vr - V_S/(a Vr), which shows the margin that the
+integer rows hide: its worst over the five inputs was 0.24 to 0.30 count
+at tt, 0.40 to 0.45 at ss and 0.28 to 0.35 at ff over the mismatch
+samples, and 2.79 at tt and 20 MHz, in the same run.
 
 <!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 1 | count | tt | 1 | 1 | met on the schematic |
-| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 1 | count | ss sample 2 | 0 | 1 | met on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 0 | count | tt | 0 | 0 | met on the schematic |
+| 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
-| residual offset after CDS, no trim, reported | no limit | 878.66 | uV | tt | 878.66 | 878.66 | measured on the schematic (stretch) |
-| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 337.23 | uW | tt | 337.23 | 337.23 | met on the schematic |
-| integrator settling to 0.1% of its largest step | at most 40 | 38.185 | ns | tt | 35.334 | 38.185 | met on the schematic |
+| residual offset after CDS, no trim, reported | no limit | 707.99 | uV | tt | 707.99 | 707.99 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.5 | uW | tt | 345.5 | 345.5 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 38.506 | ns | tt | 35.115 | 38.506 | met on the schematic |
 | OTA DC gain, least over the integrator output swing | at least 66 | 66.158 | dB | ff | 66.158 | 69.09 | met on the schematic |
 | OTA phase margin in the integrating configuration | at least 60 | 61.055 | deg | ff | 61.055 | 72.341 | met on the schematic |
 | input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.212 | uV | ff temp=85 | 50.718 | 56.212 | met on the schematic |
@@ -93,20 +100,20 @@ schematic" in the status column means that some blocks stay schematic.
 | stock OpenROAD flow, routing violations | at most 0 |  | count |  |  |  | not measured |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5625 | % | ff sample 2 | 0.82247 | 5.5625 | missed on the schematic |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5096 | % | ff sample 2 | 0.54071 | 5.5096 | missed on the schematic |
 | count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| edges of DEC within 1 ns of phi2e high | at most 0 | 2 | count | ff sample 3 | 0 | 2 | missed on the schematic |
-| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 1 | count | ff sample 2 | 0 | 1 | missed on the schematic |
-| least OUT at the end of an enabled phi2 | at least 0.475 | 0.4766 | V | ss sample 2 | 0.4766 | 0.48586 | met on the schematic |
-| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90569 | V | ff sample 3 | 0.90046 | 0.90569 | met on the schematic |
-| least unloaded column level of the inputs | at least 0.2 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
-| greatest unloaded column level of the inputs | at most 1.1 | 1.055 | V | tt sample 1 | 1.055 | 1.055 | met on the schematic |
+| edges of DEC within 1 ns of phi2e high | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 1 | count | ss sample 2 | 0 | 1 | missed on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.47646 | V | ss sample 3 | 0.47646 | 0.48483 | met on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90368 | V | ff sample 3 | 0.90143 | 0.90368 | met on the schematic |
+| least unloaded column level of the inputs | at least 0.25 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
+| greatest unloaded column level of the inputs | at most 1.05 | 1.05 | V | tt sample 1 | 1.05 | 1.05 | met on the schematic |
 | phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.85611 | ratio | ss temp=85 | 0.85611 | 0.97659 | met on the schematic |
-| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0795 | % | ss sample 2 | 0.55192 | 1.0795 | missed on the schematic |
-| comparator decision on 1 mV after the strobe | at most 5 | 3.995 | ns | ss | 0.793 | 3.995 | met on the schematic |
+| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0487 | % | ss sample 2 | 0.56971 | 1.0487 | missed on the schematic |
+| comparator decision on 1 mV after the strobe | at most 5 | 2.8786 | ns | ss | 0.828 | 2.8786 | met on the schematic |
 | wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| least non-overlap gap between phi1 and phi2 | at least 1 | 1.1226 | ns | ff | 1.1226 | 2.4442 | met on the schematic |
-| greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.6673 | ns | ss | 1.1524 | 2.6673 | met on the schematic |
+| least non-overlap gap between phi1 and phi2 | at least 1 | 1.194 | ns | ff sample 2 | 1.194 | 2.239 | met on the schematic |
+| greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.328 | ns | ss sample 1 | 1.232 | 2.328 | met on the schematic |
 | transistor counter just before the first EN fall, 64 decisions high | at least 64, at most 64 | 64 | count | tt sample 1 | 64 | 64 | met on the schematic |
 | transistor counter after the first inversion, end of the gap | at least -65, at most -65 | -65 | count | tt sample 1 | -65 | -65 | met on the schematic |
 | transistor counter after the second inversion, 64 - 33 | at least 31, at most 31 | 31 | count | tt sample 1 | 31 | 31 | met on the schematic |
@@ -139,31 +146,43 @@ to the comparator's decision.
 
 ## CPU time
 
-A 64+64 conversion cost 191 to 204 s of one core over the ten 10 MHz
-conversion runs of the sign-off run above (`cpu_s_per_conversion`,
-ngspice's analysis time over its five conversions, four runs sharing the
-8-core machine), against a budget of 100 s on an idle machine, so that
-budget is open (`signoff/pending`). On an idle machine a single conversion
-by the first command below took 160.5 s of analysis on commit 313b57a
-(count 1, ideal 0), and 203.0 s in another run of the same commit ten
-minutes earlier, so one run's figure can be off by a quarter on this
-machine. With the drawn blocks extracted and their fingers merged it took
-172.6 s before the OTA's last two changes, against 182.6 s with every
-block schematic and 340.8 s without the merge (design failures, note
-1.11). The conversion deck holds 132 MOS in the
-analog blocks as simulated (the merged OTA and comparator with their
-dummies), 116 in the phase generator and 44 in the
-column front; the counter's 458 run in the replay. The all-transistor
-conversion (`make conversion-transistors`, ff, gear with `trtol=1`) took
-1327 s a conversion in an earlier design.
+The phase generator's two delays are RC stages, one poly resistor charging
+one MIM capacitor into one inverter each, in place of a chain of twelve kit
+delay cells and inverters whose slow internal nodes set the time step after
+every CLK edge (design failures, note 1.13). Run side by side on this
+machine, one 64+64 conversion at tt took 210 s of analysis against 350 s
+on commit da96488 (258 against 405 s in another pair), and one 8+8
+conversion 40 s against 70 s, where ideally delayed pulses in place of the
+two delays (a measurement only) gave 33 s.
 
-The whole `.ci/run` of commit 313b57a took 3582 s of wall time and 230.4
-CPU-minutes (user plus system, printed at its end) on the 8-core machine,
-with `signoff run` on four cores. That is over the 200 CPU-minutes that a
-two-hour CI on a 2-core machine allows, and is listed in
-`signoff/pending`: the eleven conversion runs took 182 CPU-minutes of it,
-`logic_check` 22 and the `power` bench 9. The run of commit 25aaf4f, with
-every block schematic, took 2631 s and 167.3 CPU-minutes.
+This machine is slower than the one that the budgets were set on. On it,
+idle, a single conversion by the first command below took 141.6, 197.3
+and 200.8 s of analysis in three runs (count 0, ideal 0), and the same
+conversion on commit da96488 263.7 and 264.9 s in two, where the earlier
+machine measured 160.5 to 203.0 s for that deck. The saving is larger on
+a busy machine, where the kit cells' many short steps cost more. Over the
+ten 10 MHz conversion runs of the sign-off run above a conversion cost
+180 to 217 s (`cpu_s_per_conversion`, ngspice's
+analysis time over its five conversions, four runs sharing the 8-core
+machine). The budget of 90 s a conversion on an idle machine is therefore
+not met, and is listed with its attempts in `signoff/pending`. The
+conversion deck holds 132 MOS in the analog blocks as simulated (the
+merged OTA and comparator with their dummies), 48 MOS, 2 resistors and 2
+MIM capacitors in the phase generator and 44 MOS in the column front; the
+counter's 458 run in the replay. The all-transistor conversion (`make
+conversion-transistors`, ff, gear with `trtol=1`) took 1327 s a
+conversion in an earlier design.
+
+The whole `.ci/run` of commit 498b073 took 4160 s of wall time and 256.9
+CPU-minutes (user plus system, printed at its end) on this 8-core
+machine, with `signoff run` on four cores. The eleven conversion runs
+took 182 CPU-minutes of it, `logic_check` 41 and the `power` bench 7.4.
+The run of commit 313b57a on the earlier machine took 230.4 CPU-minutes,
+of which the conversions took the same 182 and `logic_check`, whose
+circuit has not changed, 22: under CI's load this machine runs the same
+circuit about 1.85 times slower. The total is over the 200 CPU-minutes
+that a two-hour CI on a 2-core machine allows, and is listed in
+`signoff/pending`.
 
 ## Fresh machine
 
@@ -175,7 +194,7 @@ signed off; SIGNOFF OPEN means that every failure is listed in
 
 Run one 64+64 conversion at typical, 10 MHz, equal reset and signal
 levels of 1.05 V, and print its count and the ideal count (`count_1`,
-`ideal_1`; about 5 minutes on an idle machine):
+`ideal_1`; about 3.5 minutes on this machine, idle):
 
     make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7 --at inputs=1
 
@@ -202,7 +221,7 @@ width (caught by `settling`) and a miscount in the capacitor array's map
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: switches, intcap, ota, bias, comparator, channel |
+| `spice/` | one block a file: switches, intcap, ota, bias, comparator, phase delay stage, channel |
 | `rtl/` | column logic (front and counter) and phase generator |
 | `benches/` | ngspice decks, the bench pixel and sequence, the counter replay |
 | `tb/` | Icarus benches of the logic |
