@@ -297,6 +297,45 @@ unless a note names the sign-off run inside ``.ci/run``.
    25.1 and 36.0 ns at tt but 54.0 ns falling at ss and 41.5 at ff).
    Open; the OTA's branch currents are re-planned from these figures.
 
+2.12 OTA settling tails from its bias lines and bandwidth at ss
+   With the fold clamps and the damped output load of note 2.11 (schematic
+   attempts, not kept) the OTA still settled in 56.5 ns at
+   ss (falling), 49.5 at ff at 1.62 V and 85 C and 61.8 at ff with high
+   resistors and capacitors, where both steps took about 60 ns. Probed at
+   that corner (copy of the settling deck with the OTA's nodes saved),
+   OUT came within 3 mV of its final value by 30 ns and then drifted by a
+   few tenths of a mV for some 30 ns: cascode_p, driven by a 9 uA weak
+   diode, was kicked by 60 mV and recovered over about 20 ns, and
+   cascode_n, driven by a 5 uA diode, by 13 mV over about 20 ns; the
+   0.1% band is 0.23 mV. At ss the falling step's last 25 mV decayed with
+   a time constant of about 6 ns, the phi2 loop crossing at 26 MHz: the
+   tail there carries 68 uA against 96 at tt. Attempts (gain bench and
+   copies of the settling and loop decks at the points named):
+   sinks at 1.1 to 1.17 times the tail with loads and cascodes resized
+   for the 47 to 52 uA a branch (no cut-off, but 57 to 65 dB at tt and
+   53 to 60 dB at ff; with l = 2 PMOS cascodes and l = 1 loads 65.5 dB at
+   tt but 40.1 and 43.6 ns at tt, 55.8 and 68.0 at ss, since the ss tail
+   fell to 54 uA); the output capacitor at 0.45 pF with 3.4 kOhm (ss rise
+   27.3 ns, fall 50.6, but hold-floating margin 48.8 to 50.6 degrees);
+   the same at 0.94 pF or 1.1 pF (hold floating 57.4 to 63.7 degrees, but
+   ss 40.8 and 55.3 ns, 50.4 and 61.3 ns); a wider lvt clamp on fold_left
+   (12 and 24 um: ss falling 50.9 and 51.7 ns, and at 24 um 62.9 dB at ff
+   from its leakage). One variant of the fold bias diode hung the gain
+   bench's operating point at ff and was dropped.
+   Best schematic cut so far, not yet kept (the OTA stays as drawn):
+   cascode_p from a replica stack (a diode at the cascode's
+   density over a triode device, 23 uA), which keeps the load 0.24 to
+   0.41 V; cascode_n from a 13 uA diode; tail and sinks 25% up with the
+   cascodes, loads and input cascodes widened in proportion (120 uA
+   tail, 80 uA sinks, 215 uA in the OTA at tt). Settling, both steps on
+   the two-way settling bench not yet landed, is then 27.7,
+   49.6 and 25.0 ns at tt, ss and ff, 31.6 to 34.3 at the 1.62 V, 85 C
+   crossings and 41.9 at ff with high passives; gain 64.0 to 66.7 dB,
+   hold-floating margin 51.8 to 64.2 degrees, noise 51.4 to 58.7 uV,
+   channel power 440.9 uW at tt.
+   Open: the falling step at ss, with the sinks still below the tail, the
+   gain and the floating hold's margin miss.
+
 3 Logic
 =======
 
