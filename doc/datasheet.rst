@@ -50,8 +50,9 @@ res_high_po resistor charging a MIM capacitor into one inverter, and
 forms phi1 = CLKd1 CLKd2, phi2 = ~CLKd1 ~CLKd2 and the early phases from
 CLK and CLKd2 with kit gates, so the gap between phi1 and phi2 is d. Inside
 the channel d is 1.19 ns at ff to 2.33 ns at ss over three mismatch
-samples at each corner (rows ``phase_gap`` and ``phase_gap_max``), and
-1.12 to 2.19 ns at the crossed corners (section 6). A poly resistor and a
+samples at each corner (rows ``phase_gap`` and ``phase_gap_max``, CI run
+of commit 498b073, generator on the schematic, OTA, comparator and array
+extracted), and 1.12 to 2.19 ns at the crossed corners (section 6). A poly resistor and a
 MIM capacitor spread far less over process, supply and temperature than
 gate delays, and the restoring inverter pairs a standard and a low-Vt
 PMOS so that its threshold stays at half the supply.
@@ -755,7 +756,8 @@ threshold, so its decision was read late by the check at 10 ns.
 The OTA meets its rows only as the benches now show it. Its falling step
 of a Vr settles in 42 to 51 ns, since the mirror branch cuts off (note
 2.11); its gain over the swing plus 15 mV falls to 65.2 dB at ff; with
-HOLD floating its loop has 44 to 48 degrees; and at the crossed corners
+HOLD floating its loop has 44 to 48 degrees (runs of the drawn OTA
+extracted, at one corner each, in the design review of the drawn core); and at the crossed corners
 the gain falls at the top of the swing at 1.62 V and 85 C and settling is
 slow with high resistors and capacitors at ff and at ss and 85 C
 (section 6). A conversion costs more than the 90 s of one core budgeted,

@@ -150,7 +150,8 @@ The phase generator's two delays are RC stages, one poly resistor charging
 one MIM capacitor into one inverter each, in place of a chain of twelve kit
 delay cells and inverters whose slow internal nodes set the time step after
 every CLK edge (design failures, note 1.13). Run side by side on this
-machine, one 64+64 conversion at tt took 210 s of analysis against 350 s
+machine (`signoff sim` of `conversion` with one input at tt, the OTA,
+comparator and array extracted, the rest schematic), one 64+64 conversion at tt took 210 s of analysis against 350 s
 on commit da96488 (258 against 405 s in another pair), and one 8+8
 conversion 40 s against 70 s, where ideally delayed pulses in place of the
 two delays (a measurement only) gave 33 s.
