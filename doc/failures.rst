@@ -336,6 +336,51 @@ unless a note names the sign-off run inside ``.ci/run``.
    Open: the falling step at ss, with the sinks still below the tail, the
    gain and the floating hold's margin miss.
 
+2.13 OTA second cut out of reach with the constant-gm bias inside 500 uW
+   Probed at ss on copies of the two-way settling deck with the OTA's
+   nodes and device currents saved (the best schematic cut of note 2.12):
+   the tail carries 77.8 uA there against about 120 at tt, the sinks 54.8
+   and each cascode branch 15.9. On the falling step VG rises by only
+   78 mV, so the pair is not fully steered (60 against 17 uA); the mirror
+   side cuts off and OUT falls at about 11 mV/ns on the 38 uA of the
+   right cascode, and its last 15 mV settle with the phi2 loop's own time
+   constant, 5 ns: the loop crosses at 32 MHz at ss against 45.6 at tt,
+   with 80 deg of margin. The falling step takes 47 to 51 ns there.
+   Attempts (copies of the settling deck at ss; copies of the loop and
+   gain decks at tt, ss, ff and the 1.62 V, 85 C crossings):
+   (a) each bias line held by 100 pF in turn (cascode_n, cascode_p,
+   bias_n, cascode_in, IBIAS): ss falling step 50.5 to 52.6 ns against
+   50.8 for the same copy (these copies, (a) and (b), ran without the
+   sign-off's ngspice compatibility setting, which gives 49.6 ns), so the
+   bias lines do not set it;
+   (b) 10 or 25 uA more in both sinks, or 25 uA in the mirror side only:
+   53.2 to 54.6 ns, so the cut-off does not set the time at ss either;
+   (c) the non-dominant poles (fold cascodes a third as wide, loads, load
+   cascodes or input cascodes half as wide, fold clamps removed): the
+   hold-floating margin moved by -0.3 to +2.5 deg;
+   (d) the input pair 1.5 or 2 times as wide, or at l = 0.35: the phi2
+   crossing moved by -28 to +2%, since beta falls as the pair's gate
+   capacitance grows;
+   (e) the bias branches cut from 53 to 26 uA, with bypass capacitors in
+   place of current, and the saving put into the tail (145 uA) and the
+   sinks: phi2 crossing 36.3 MHz at ss (+12%), ss falling step 47.1 ns,
+   but hold-floating margin 47 to 59 deg and 0.8 dB less gain;
+   (f) the damped output load swept over 0.75 to 1.3 pF and 1.2 to 4 kOhm:
+   at tt the floating hold reaches 58 to 59 deg only where the phi2
+   crossing falls to 44 to 46 MHz, about 32 MHz again at ss.
+   Cause: the constant-gm bias sets the pair's gm as 1/R, and over the
+   locked corners the phi2 crossing spreads from 0.71 to 1.19 times its
+   tt value (at ss the resistor is 13.8% and the MIM 11.5% high, and the
+   devices cold), while the floating hold crosses 2.5 to 2.9 times higher
+   than phi2 (beta 0.87 against 0.6 on about half the load). Settling at
+   ss wants about 45 MHz there; the floating hold's 60 deg wants at most
+   about 46 MHz at tt and ff. Both hold only with 40 to 55% more tail
+   current, about 600 uW for the channel against 500.
+   Open: a bias whose gm tracks the capacitors (a switched-capacitor
+   resistor at the modulator clock) or a smaller spread of the crossing
+   over the corners; the OTA stays as drawn and the two-way benches wait
+   for it (pending list).
+
 3 Logic
 =======
 
