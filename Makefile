@@ -15,6 +15,7 @@ PYTHON    ?= python3
 
 LOGIC     := build/logic
 TB_BUILD  := build/tb
+MODEL     ?= model/channel_model.sv
 
 PORTS_column_logic   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 PORTS_column_front   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN CLEAR_B COUNT_B
@@ -32,7 +33,7 @@ STAGES := spice/phase_delay.sp
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout merged clean
+.PHONY: all logic replay tb counter reset logic-tb test conversion-transistors crossed layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -81,7 +82,7 @@ $(REPLAY)/counter_replay: benches/counter_replay.sv $(LOGIC)/column_counter.json
 # Icarus testbenches
 # ----------------------------------------------------------------------------
 
-tb: counter reset
+tb: counter reset logic-tb
 
 # Conversions with random decision streams, on delay-annotated cell models
 counter: $(TB_BUILD)/column_logic_tb.vvp
@@ -95,9 +96,19 @@ $(TB_BUILD)/column_logic_tb.vvp: tb/column_logic_tb.sv tb/cell_models.sv rtl/col
 reset: $(TB_BUILD)/reset_tb.vvp
 	$(VVP) -n $<
 
-$(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
+$(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv rtl/sequencer.sv
 	@mkdir -p $(TB_BUILD)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s reset_tb $(KIT_V) $^
+
+# Sequencer and column logic around the channel model, counts against the
+# ideal count; a failed check exits non-zero unless LOGIC_TB_ARGS=+figures
+logic-tb: $(TB_BUILD)/logic_tb.vvp
+	$(VVP) -n $< $(LOGIC_TB_ARGS)
+
+$(TB_BUILD)/logic_tb.vvp: tb/logic_tb.sv tb/cell_models.sv rtl/sequencer.sv rtl/column_logic.sv \
+                          rtl/phase_gen.sv rtl/phase_delay.sv $(MODEL)
+	@mkdir -p $(TB_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s logic_tb $^
 
 # ----------------------------------------------------------------------------
 # Tests: logic benches, then the measurement code
