@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// reset_tb.sv  --  column logic outputs known after clear
+// reset_tb.sv  --  column logic and sequencer outputs known after reset
 // ----------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
