@@ -33,11 +33,11 @@ STAGES := spice/phase_delay.sp
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset logic-tb test conversion-transistors crossed layout merged clean
+.PHONY: all logic replay sequence tb counter reset logic-tb test conversion-transistors crossed layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: logic replay layout merged
+all: logic replay sequence layout merged
 
 # ----------------------------------------------------------------------------
 # Synthesis to sky130_fd_sc_hd
@@ -109,6 +109,28 @@ $(TB_BUILD)/logic_tb.vvp: tb/logic_tb.sv tb/cell_models.sv rtl/sequencer.sv rtl/
                           rtl/phase_gen.sv rtl/phase_delay.sv $(MODEL)
 	@mkdir -p $(TB_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s logic_tb $^
+
+# ----------------------------------------------------------------------------
+# Sequencer levels for the conversion deck
+# ----------------------------------------------------------------------------
+
+# The sequencer RTL runs five conversions back to back in Icarus and logs
+# its outputs cycle by cycle; the deck takes PWL sources written from that
+# log, and its post step checks the channel's pins against it.
+SEQUENCE       := build/sequence
+SEQUENCE_NS    := 64
+
+sequence: $(foreach n,$(SEQUENCE_NS),$(SEQUENCE)/sequencer_$(n).sp)
+
+$(SEQUENCE)/sequence_log_%.vvp: tb/sequence_log_tb.sv rtl/sequencer.sv
+	@mkdir -p $(SEQUENCE)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -P sequence_log_tb.N=$* -o $@ -s sequence_log_tb $^
+
+$(SEQUENCE)/sequencer_%.log: $(SEQUENCE)/sequence_log_%.vvp
+	$(VVP) -n $< +log=$@
+
+$(SEQUENCE)/sequencer_%.sp: $(SEQUENCE)/sequencer_%.log ourcolsd/sequence.py
+	$(PYTHON) -m ourcolsd.sequence $< $@
 
 # ----------------------------------------------------------------------------
 # Tests: logic benches, then the measurement code

@@ -7,7 +7,11 @@
 .param inputs  = 5
 
 .include ../spice/channel.sp
-.include sequence.sp
+.include conditions.sp
+
+* sequencer levels from the sequencer RTL's run (make sequence), N = 64;
+* the post step checks the channel's pins against its log
+.include ../build/sequence/sequencer_64.sp
 
 * ============================================================================
 * Channel, counter replayed on its gate-level netlist
@@ -43,6 +47,7 @@ CLCLR clearb 0 43f
 .option klu method=gear
 .save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
 +     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
++     v(clr) v(rst) v(up) v(flip)
 .tran 5n {twarm+inputs*period*tcyc} 0 5n
 
 .meas tran fclk_hz   param='fclk'
@@ -62,7 +67,7 @@ VPPER p_period 0 {period}
 set num_threads=1
 run
 wrdata conversion.dat v(xdut.out) v(xdut.vg) v(colrep) v(dec) v(en) v(countb) v(clearb)
-+ v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
++ v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e) v(clr) v(rst) v(up) v(flip)
 rusage
 .endc
 

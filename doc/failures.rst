@@ -493,6 +493,25 @@ unless a note names the sign-off run inside ``.ci/run``.
    and the gaps read 1.19 to 2.33 ns inside the channel over tt, ss and
    ff with three mismatch samples each.
 
+3.12 Logic bench reads unknown levels at time zero
+   The logic bench saw x on the DAC select in the first phi2. Cause:
+   RESET_B started low with no edge, so the sequencer's asynchronous
+   reset did nothing until the first clock. Fix: the bench and the reset
+   test drive RESET_B low at 1 ns, and the logic bench checks phi2 only
+   after the release; the sequencer log run does the same.
+
+3.13 Unknown-level check of a concatenation in Icarus
+   The logic bench reported CMP and DEC unknown while both were 0.
+   Cause: in Icarus 13, $isunknown of a concatenation returns 1 for known
+   bits; single bits and vectors read right. Fix: the check reduces with
+   XOR and compares against x.
+
+3.14 Known answers of the ideal count passed in another order
+   The logic bench's first known-answer checks of its ideal count failed
+   (5 failures): the reset and signal levels were passed in the other
+   order from the function's. Fix: the order corrected; the known answers
+   thus catch a wrong ideal count.
+
 4 Layout
 ========
 

@@ -8,10 +8,14 @@ from pathlib import Path
 
 from .counter import REPLAY, applied_decisions, count_at, crossings, decision_checks, line_events, replay
 from .ideal import GAIN, VR, VREFN, analog_error, ideal_count, offset_volts, worst_error
+from .sequence import check_pins, read_log
 from .wave import BadInput, analysis_seconds, post_step, read_log_values, read_wrdata
 
 GAP = 4
-TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq", "col", "phi1e"]
+TRACES = ["out", "vg", "colrep", "dec", "en", "countb", "clearb", "phi2e", "strobe", "cmpq", "col", "phi1e",
+          "clr", "rst", "up", "flip"]
+# the sequencer RTL's run that wrote the deck's sources, from the project root
+SEQUENCE_LOG = "build/sequence/sequencer_{n}.log"
 SETTINGS = ["fclk_hz", "n_cycles", "n_inputs", "t_warm", "n_period", "vdd_v"]
 SAMPLE_EARLY = 5e-9
 COMPARATOR_SETTLE = 10e-9
@@ -45,6 +49,11 @@ def measure(folder, program=REPLAY):
         raise BadInput(f"{inputs} inputs; the sequence holds 1 to 5")
     if length != 2 * cycles + GAP + 3:
         raise BadInput(f"a conversion of {length} cycles does not fit N = {cycles}")
+    log = read_log(SEQUENCE_LOG.format(n=cycles))
+    if log.length != length or log.conversions < inputs:
+        raise BadInput(f"the sequencer log holds {log.conversions} conversions of {log.length} cycles, "
+                       f"the run {inputs} of {length}")
+    pins = check_pins(traces, log, warm, period, vdd, inputs * length)
     changes = replay(line_events(traces, vdd / 2), folder, program)
 
     def residue(when):
@@ -86,10 +95,10 @@ def measure(folder, program=REPLAY):
                             vdd / 2, COMPARATOR_SETTLE, WINDOW_MARGIN)
     if slips[2] < inputs * 2 * cycles:
         raise BadInput(f"only {slips[2]} decisions could be compared with the comparator's")
-    return settings, cycles, results, slips, analysis_seconds(folder / "run.log")
+    return settings, cycles, results, slips, pins, analysis_seconds(folder / "run.log")
 
 
-def figures(cycles, results, slips):
+def figures(cycles, results, slips, pins):
     """The bench's figures, in order."""
     zero = [result for result in results if abs(result.level_reset - result.level_signal) < 1e-3]
     if not zero:
@@ -112,6 +121,8 @@ def figures(cycles, results, slips):
         "col_max_v": max(max(r.level_reset, r.level_signal) for r in results),
         "col_settle_pct": max(100 * abs(r.column_error) / FULL_SCALE for r in results),
     }
+    # channel pins against the sequencer RTL's log, cycle by cycle
+    found["sequence_checks"], found["sequence_mismatches"] = pins
     # A count that differs from the applied decisions is a counter slip,
     # which says nothing of the offset
     if zero[0].count == zero[0].applied:
@@ -127,8 +138,8 @@ def figures(cycles, results, slips):
 
 
 def run_figures(folder):
-    settings, cycles, results, slips, seconds = measure(folder)
-    found = figures(cycles, results, slips)
+    settings, cycles, results, slips, pins, seconds = measure(folder)
+    found = figures(cycles, results, slips, pins)
     found["cpu_s_per_conversion"] = seconds / len(results)
     return found
 

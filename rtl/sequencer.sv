@@ -10,7 +10,9 @@
 // later at 10 MHz. The first gap strobe (CLK plus 2d) may decide before or
 // after the flip, so the gap holds three more strobes on the flipped residue.
 
-module sequencer (
+module sequencer #(
+  parameter int ShortCycles = 64   // N of the short conversion
+) (
   input  logic CLK,
   input  logic RESET_B,
   input  logic START,
@@ -24,7 +26,6 @@ module sequencer (
   output logic DONE
 );
 
-  localparam int ShortCycles = 64;
   localparam int LongCycles  = 1024;
   localparam int GapCycles   = 4;
   localparam int Width       = $clog2(LongCycles);

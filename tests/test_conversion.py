@@ -15,8 +15,33 @@ STEP = 5e-9
 LEVELS = [(1.05, 1.05), (1.05, 0.85), (1.05, 0.65), (1.05, 0.45), (1.05, 0.25)]
 
 
+def sequencer_levels(number):
+    """clr rst up en flip tx done after the edge of a conversion's cycle number, -1 before the first."""
+    if number < 0:
+        return [1, 1, 1, 0, 0, 0, 0]
+    return [int(number == 0), int(number < 2), int(number < CYCLES + 2),
+            int(2 <= number < CYCLES + 2 or CYCLES + 6 <= number < 2 * CYCLES + 6),
+            int(number >= CYCLES + 2), int(number in (CYCLES + 3, CYCLES + 4)), int(number == LENGTH - 1)]
+
+
+def write_log(path, conversions=5, cycles=CYCLES, length=LENGTH):
+    lines = [f"# sequencer RTL run: n {cycles} conversions {conversions} length {length}", "# cycle ..."]
+    lines.append("-1 " + " ".join(str(bit) for bit in sequencer_levels(-1)))
+    for number in range(conversions * length):
+        lines.append(f"{number} " + " ".join(str(bit) for bit in sequencer_levels(number % length)))
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture(autouse=True)
+def sequencer_log(tmp_path, monkeypatch):
+    log = tmp_path / "sequencer_{n}.log"
+    write_log(tmp_path / f"sequencer_{CYCLES}.log")
+    monkeypatch.setattr(conversion, "SEQUENCE_LOG", str(log))
+    return tmp_path / f"sequencer_{CYCLES}.log"
+
+
 def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=0.0, slip=None,
-             dec_glitch=None, cmp_glitch=None, kick=None, inputs=5):
+             dec_glitch=None, cmp_glitch=None, kick=None, inputs=5, pin_fault=None):
     """A run folder as the deck leaves it, with chosen counts and residues.
 
     Each count is made of DEC high in its first enabled cycles; slip names a
@@ -25,7 +50,8 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
     10%, inside phi1; a glitch is a 10 ns pulse at the given time. kick maps
     (conversion, cycle) to COL's offset from its level through that phi1,
     which ends after phi1e. final is the residue after the last signal
-    phi2, one for all conversions or a list of one each.
+    phi2, one for all conversions or a list of one each. pin_fault is a
+    (pin, cycle of the run) whose level is inverted through that cycle.
     """
     counts = counts or [ideal_count(r - 0.2, s - 0.2, CYCLES).count for r, s in LEVELS]
     (folder / "run.log").write_text(
@@ -61,8 +87,16 @@ def make_run(folder, counts=None, flip=True, residue=0.1, final=0.02, out_swing=
         phi1 = 0.02 <= cycle % 1 < 0.55
         col = level + ((kick or {}).get((index, number), 0.0) if phi1 and time >= WARM else 0.0)
         strobe = 0.02 <= cycle % 1 < 0.3
+        run_cycle = int((time - WARM) // PERIOD) if time >= WARM + 0.02 * PERIOD else -1
+        if time >= WARM and (time - WARM) % PERIOD < 0.02 * PERIOD:
+            run_cycle -= 1
+        pins = sequencer_levels(run_cycle % LENGTH if run_cycle >= 0 else -1)[:5]
+        if pin_fault and run_cycle == pin_fault[1]:
+            at = ["clr", "rst", "up", "en", "flip"].index(pin_fault[0])
+            pins[at] = 1 - pins[at]
         columns = [out, 0.7, level, 1.8 * dec, 1.8 * en, 1.8 * (not pulse), 1.8 * (not clear),
-                   1.8 * phi2e, 1.8 * strobe, 1.8 * cmp, col, 1.8 * phi1e]
+                   1.8 * phi2e, 1.8 * strobe, 1.8 * cmp, col, 1.8 * phi1e,
+                   1.8 * pins[0], 1.8 * pins[1], 1.8 * pins[2], 1.8 * pins[4]]
         rows.append(" ".join(f"{time:.9e} {column:.9e}" for column in columns))
     (folder / "conversion.dat").write_text("\n".join(rows) + "\n")
 
@@ -198,7 +232,8 @@ def test_missing_phi1e_fall_fails(tmp_path):
     make_run(tmp_path)
     data = tmp_path / "conversion.dat"
     rows = [row.split() for row in data.read_text().splitlines()]
-    data.write_text("\n".join(" ".join(row[:-1] + ["0.0"]) for row in rows) + "\n")
+    place = 2 * conversion.TRACES.index("phi1e") + 1
+    data.write_text("\n".join(" ".join(row[:place] + ["0.0"] + row[place + 1:]) for row in rows) + "\n")
     assert conversion.main([str(tmp_path)]) != 0
 
 
@@ -216,4 +251,31 @@ def test_input_count_out_of_range_fails(tmp_path):
     make_run(tmp_path)
     log = tmp_path / "run.log"
     log.write_text(log.read_text().replace("n_inputs = 5", "n_inputs = 6"))
+    assert conversion.main([str(tmp_path)]) != 0
+
+
+def test_pins_follow_the_sequencer_log(tmp_path, capsys):
+    make_run(tmp_path)
+    conversion.main([str(tmp_path)])
+    out = capsys.readouterr().out
+    assert "sequence_mismatches = 0" in out
+    assert f"sequence_checks = {5 * LENGTH * 5}" in out
+
+
+@pytest.mark.parametrize("pin, cycle", [("flip", CYCLES + 1), ("rst", LENGTH + 1), ("clr", 2 * LENGTH)])
+def test_pin_off_the_log_shows(tmp_path, capsys, pin, cycle):
+    make_run(tmp_path, pin_fault=(pin, cycle))
+    conversion.main([str(tmp_path)])
+    assert "sequence_mismatches = 1" in capsys.readouterr().out
+
+
+def test_missing_sequencer_log_fails(tmp_path, sequencer_log):
+    make_run(tmp_path)
+    sequencer_log.unlink()
+    assert conversion.main([str(tmp_path)]) != 0
+
+
+def test_sequencer_log_of_another_length_fails(tmp_path, sequencer_log):
+    make_run(tmp_path)
+    write_log(sequencer_log, conversions=2)
     assert conversion.main([str(tmp_path)]) != 0
