@@ -32,7 +32,7 @@ STAGES := spice/phase_delay.sp
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout merged clean
+.PHONY: all logic replay tb counter reset test flow conversion-transistors crossed layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -108,6 +108,17 @@ test: logic replay tb
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
+# Column logic through the stock OpenROAD flow, slow and fast
+# ----------------------------------------------------------------------------
+
+# products under FLOW_WORK; the figures from its reports
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) -m ourcolsd.flow $(FLOW_WORK)
+
+# ----------------------------------------------------------------------------
 # All-transistor conversion, 64+64 cycles, five inputs, ff
 # ----------------------------------------------------------------------------
 
@@ -168,4 +179,4 @@ $(MERGED)/%.spice: $(LAYOUT)/%.gds spice/%.sp signoff/%.toml ourcolsd/fingers.py
 	$(PYTHON) -m ourcolsd.fingers build/extracted/$*.spice $@
 
 clean:
-	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY) $(LAYOUT) $(MERGED)
+	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY) $(LAYOUT) $(MERGED) $(FLOW_WORK)
