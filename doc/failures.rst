@@ -551,3 +551,33 @@ unless a note names the sign-off run inside ``.ci/run``.
    first drawing failed Magic's latch-up rules LU.2 and LU.3, since the
    pair, cascode and sink rows had taps only at their ends; tap stripes
    with a contact on every lane now run in four of its channels.
+
+5 Flow
+======
+
+5.1 Kept delay cells routed without supplies
+   dont_touch was set before the power grid, and global_connect skips
+   dont_touch cells (ODB-0383): the delay cells and the enable inverter
+   were routed with VPWR, VGND, VPB and VNB on no net, and the flow still
+   passed. Fix: flow/keep.tcl ties the supply pins before dont_touch and
+   checks them; flow/report.tcl fails the flow on any unconnected supply
+   pin.
+
+5.2 DACN failed setup by 1.9 ns
+   DACN = PHI1 + PHI2 ~DEC, so an output delay against phi2 timed the phi1
+   phase itself as data. Fix: a commented false path from the PHI1 and
+   PHI2 ports to DACP and DACN; the decision's path to them stays timed,
+   and the phase edges are the phase generator's (``phases`` bench).
+
+5.3 Setup slack of a borrowing latch read 0.0000
+   OpenSTA gives a latch that borrows time a slack of 0 (the decision
+   latch borrows 4.75 ns), so the row would pass with no margin shown.
+   Fix: the report takes the latch's margin as its largest borrow less
+   the borrow taken, 18.8 ns at the slow corner.
+
+5.4 Slack report crashed the flow
+   report_checks inside a loop over find_timing_paths freed the path ends
+   being looped over (signal 11), and with_output_to_variable runs its
+   body in its own scope. Fix: the path ends are read out first and the
+   command is built as a list. This OpenROAD names corners scenes and has
+   no sta::find_corner; worst_slack -corner serves.
