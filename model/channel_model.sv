@@ -6,27 +6,31 @@
 
 module channel_model #(
   // References
-  parameter real vrefp       = 1.10,
-  parameter real vrefn       = 0.20,
-  parameter real vcm         = 0.70,
+  parameter real vrefp        = 1.10,
+  parameter real vrefn        = 0.20,
+  parameter real vcm          = 0.70,
 
   // Capacitor ratios
-  parameter real a_ratio     = 0.25,    // Cs/Cf
-  parameter real cr_cs       = 1.0,     // Cr/Cs
+  parameter real a_ratio      = 0.25,      // Cs/Cf
+  parameter real cr_cs        = 1.0,       // Cr/Cs
 
   // OTA
-  parameter real gain_db     = 80.0,    // least DC gain over the swing
-  parameter real offset_v    = 0.0,     // VG - VCM at balance
-  parameter real tau_up_ns   = 5.0,     // settling tail, OUT rising
-  parameter real tau_down_ns = 5.0,     // settling tail, OUT falling
-  parameter real slew_up     = 1.0e3,   // V/us, OUT rising
-  parameter real slew_down   = 1.0e3,   // V/us, OUT falling
-  parameter real out_low     = 0.10,    // output clip
-  parameter real out_high    = 1.70,
+  parameter real gain_db      = 80.0,      // DC gain at OUT = VCM
+  parameter real gain_low_db  = gain_db,   // at swing_low
+  parameter real gain_high_db = gain_db,   // at swing_high
+  parameter real swing_low    = 0.46,
+  parameter real swing_high   = 0.94,
+  parameter real offset_v     = 0.0,       // VG - VCM at balance
+  parameter real tau_up_ns    = 5.0,       // settling tail, OUT rising
+  parameter real tau_down_ns  = 5.0,       // settling tail, OUT falling
+  parameter real slew_up      = 1.0e3,     // V/us, OUT rising
+  parameter real slew_down    = 1.0e3,     // V/us, OUT falling
+  parameter real out_low      = 0.10,      // output clip
+  parameter real out_high     = 1.70,
 
   // Flip and comparator
-  parameter real flip_v      = 0.0,     // residue error per plate swap
-  parameter real cmp_offset  = 0.0
+  parameter real flip_v       = 0.0,       // residue error per plate swap
+  parameter real cmp_offset   = 0.0
 ) (
   input  logic PHI1,
   input  logic PHI2,
@@ -44,10 +48,9 @@ module channel_model #(
   // ==========================================================================
 
   localparam real Vr   = vrefp - vrefn;
-  localparam real Gain = 10.0 ** (gain_db / 20.0);
 
-  // The top plates and the OTA's own offset load the virtual ground with
-  // Cs + Cr, so the finite gain leaks the state by a (1 + Cr/Cs)/A a cycle.
+  // In phi2 the top plates hang Cs + Cr on the virtual ground, so the
+  // finite gain leaks the state by a (1 + Cr/Cs)/A a cycle.
   localparam real Load = a_ratio * (1.0 + cr_cs);
 
   real     v     = 0.0;    // OUT - VG, charge on Cf over Cf
@@ -61,8 +64,23 @@ module channel_model #(
   int      errors = 0;
 
   assign rest = vcm + offset_v;
-  assign vg   = rest - v / Gain;
+  assign vg   = rest - v / gain(rest + v);
   assign out  = vg + v;
+
+  // ==========================================================================
+  // OTA gain over the output: linear in dB through the swing's ends and
+  // VCM, carried on beyond them, 20 dB at the least
+  // ==========================================================================
+
+  function automatic real gain(input real level);
+    real db;
+    if (level < vcm)
+      db = gain_db + (gain_low_db - gain_db) * (vcm - level) / (vcm - swing_low);
+    else
+      db = gain_db + (gain_high_db - gain_db) * (level - vcm) / (swing_high - vcm);
+    if (db < 20.0) db = 20.0;
+    return 10.0 ** (db / 20.0);
+  endfunction
 
   // ==========================================================================
   // OTA settling: slew, then an exponential tail
@@ -124,7 +142,8 @@ module channel_model #(
       end
 
       // V' (1 + Load/A) = V + a (x - Cr/Cs b Vr) + Load offset
-      target  = (v + a_ratio * (x - cr_cs * b * Vr) + Load * offset_v) / (1.0 + Load / Gain);
+      target  = v + a_ratio * (x - cr_cs * b * Vr) + Load * offset_v;
+      target  = target / (1.0 + Load / gain(rest + target));
       settled = settle(v, target, $realtime - phi2_start);
       v       = clip(rest + settled) - rest;
     end

@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# inl.py  --  INL from code transitions on clustered DC inputs
+# ----------------------------------------------------------------------------
+
+import math
+
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{what} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def cluster_transitions(points):
+    """{code k: input level where the count first reaches k} within one cluster.
+
+    points are (input, count) pairs on a uniform grid of step h. The level
+    of code k is the cluster's start, plus h for each point that counts
+    below k, less h/2: the midpoint of the step for a monotonic staircase,
+    and the code-density estimate where the count dithers. Only codes that
+    the cluster brackets (its first count below k, its last at k or above)
+    are returned.
+    """
+    if len(points) < 2:
+        raise ValueError("a cluster needs at least two points")
+    inputs = [_finite(level, "input") for level, _ in points]
+    counts = []
+    for _, count in points:
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise ValueError(f"count must be an integer, not {count!r}")
+        counts.append(count)
+    order = sorted(range(len(points)), key=lambda index: inputs[index])
+    inputs = [inputs[index] for index in order]
+    counts = [counts[index] for index in order]
+
+    step = (inputs[-1] - inputs[0]) / (len(inputs) - 1)
+    if step <= 0:
+        raise ValueError("a cluster's inputs must differ")
+    for left, right in zip(inputs, inputs[1:]):
+        if abs(right - left - step) > 1e-3 * step:
+            raise ValueError(f"a cluster's grid is not uniform near {left:.6g}")
+
+    transitions = {}
+    for code in range(counts[0] + 1, counts[-1] + 1):
+        below = sum(1 for count in counts if count < code)
+        transitions[code] = inputs[0] + step * below - step / 2
+    return transitions
+
+
+def transitions(clusters):
+    """Code transitions over all clusters; a code seen in two clusters is an error."""
+    found = {}
+    for points in clusters:
+        for code, level in cluster_transitions(points).items():
+            if code in found:
+                raise ValueError(f"code {code} has transitions in two clusters")
+            found[code] = level
+    return found
+
+
+def _line(pairs):
+    """Least-squares code = slope level + intercept."""
+    count = len(pairs)
+    mean_level = sum(level for level, _ in pairs) / count
+    mean_code = sum(code for _, code in pairs) / count
+    spread = sum((level - mean_level) ** 2 for level, _ in pairs)
+    if spread == 0:
+        raise ValueError("transitions at one level give no line")
+    slope = sum((level - mean_level) * (code - mean_code) for level, code in pairs) / spread
+    return slope, mean_code - slope * mean_level
+
+
+def worst(values):
+    """The value of largest magnitude, sign kept; the first of equal ones."""
+    if not values:
+        raise ValueError("no values")
+    best = values[0]
+    for value in values[1:]:
+        if abs(value) > abs(best):
+            best = value
+    return best
+
+
+def inl(found, line="endpoint"):
+    """(worst INL in LSB, its code, LSB in input units) from {code: level}.
+
+    INL(k) = k - (slope T(k) + intercept): positive where the converter
+    reads high. The line runs through the first and last transitions
+    (endpoint) or is the least-squares fit to all of them (best).
+    """
+    if len(found) < 3:
+        raise ValueError(f"{len(found)} transitions; at least 3 are needed")
+    pairs = sorted((_finite(level, "transition"), code) for code, level in found.items())
+    codes = [code for _, code in pairs]
+    if codes != sorted(codes):
+        raise ValueError("transitions are not in the order of their codes")
+    if line == "endpoint":
+        (first_level, first_code), (last_level, last_code) = pairs[0], pairs[-1]
+        slope = (last_code - first_code) / (last_level - first_level)
+        intercept = first_code - slope * first_level
+    elif line == "best":
+        slope, intercept = _line(pairs)
+    else:
+        raise ValueError(f"line must be endpoint or best, not {line!r}")
+    errors = [code - (slope * level + intercept) for level, code in pairs]
+    value = worst(errors)
+    return value, pairs[errors.index(value)][1], 1 / slope
+
+
+def read_counts(path, expected):
+    """[(input, count, residue)] from the logic bench's file, one line an input."""
+    rows = []
+    with open(path) as handle:
+        for number, text in enumerate(handle, 1):
+            fields = text.split()
+            if len(fields) != 3:
+                raise ValueError(f"{path}:{number}: three fields expected: {text.strip()!r}")
+            try:
+                level, count, residue = float(fields[0]), int(fields[1]), float(fields[2])
+            except ValueError as error:
+                raise ValueError(f"{path}:{number}: {error}") from None
+            rows.append((_finite(level, "input"), count, _finite(residue, "residue")))
+    if len(rows) != expected:
+        raise ValueError(f"{path}: {len(rows)} counts for {expected} inputs")
+    return rows
