@@ -20,7 +20,8 @@ module channel_model #(
   parameter real gain_high_db = gain_db,   // at swing_high
   parameter real swing_low    = 0.46,
   parameter real swing_high   = 0.94,
-  parameter real offset_v     = 0.0,       // VG - VCM at balance
+  parameter real offset_v     = 0.0,       // OTA offset, OUT - VCM at V = 0
+  parameter real cycle_offset = 0.0,       // step of V a cycle at x = b = 0
   parameter real tau_up_ns    = 5.0,       // settling tail, OUT rising
   parameter real tau_down_ns  = 5.0,       // settling tail, OUT falling
   parameter real slew_up      = 1.0e3,     // V/us, OUT rising
@@ -141,8 +142,8 @@ module channel_model #(
         $error("channel_model: DAC select DACP %b DACN %b in phi2", DACP, DACN);
       end
 
-      // V' (1 + Load/A) = V + a (x - Cr/Cs b Vr) + Load offset
-      target  = v + a_ratio * (x - cr_cs * b * Vr) + Load * offset_v;
+      // V' (1 + Load/A) = V + a (x - Cr/Cs b Vr) + c
+      target  = v + a_ratio * (x - cr_cs * b * Vr) + cycle_offset;
       target  = target / (1.0 + Load / gain(rest + target));
       settled = settle(v, target, $realtime - phi2_start);
       v       = clip(rest + settled) - rest;

@@ -5,25 +5,26 @@
 `timescale 1ns / 1ps
 
 module inl_tb #(
-  parameter int  cycles      = 1024,
-  parameter real reset_level = 1.05,
-  parameter real period      = 100.0,
+  parameter int  cycles       = 1024,
+  parameter real reset_level  = 1.05,
+  parameter real period       = 100.0,
 
   // Model parameters, from the corner's block runs
-  parameter real a_ratio     = 0.25,
-  parameter real cr_cs       = 1.0,
-  parameter real gain_db     = 80.0,
-  parameter real gain_low_db = gain_db,
+  parameter real a_ratio      = 0.25,
+  parameter real cr_cs        = 1.0,
+  parameter real gain_db      = 80.0,
+  parameter real gain_low_db  = gain_db,
   parameter real gain_high_db = gain_db,
-  parameter real offset_v    = 0.0,
-  parameter real tau_up_ns   = 5.0,
-  parameter real tau_down_ns = 5.0,
-  parameter real slew_up     = 1.0e3,
-  parameter real slew_down   = 1.0e3,
-  parameter real out_low     = 0.10,
-  parameter real out_high    = 1.70,
-  parameter real flip_v      = 0.0,
-  parameter real cmp_offset  = 0.0
+  parameter real offset_v     = 0.0,
+  parameter real cycle_offset = 0.0,
+  parameter real tau_up_ns    = 5.0,
+  parameter real tau_down_ns  = 5.0,
+  parameter real slew_up      = 1.0e3,
+  parameter real slew_down    = 1.0e3,
+  parameter real out_low      = 0.10,
+  parameter real out_high     = 1.70,
+  parameter real flip_v       = 0.0,
+  parameter real cmp_offset   = 0.0
 );
 
   localparam int Bits      = 12;
@@ -46,6 +47,7 @@ module inl_tb #(
   channel_model #(
     .a_ratio(a_ratio), .cr_cs(cr_cs), .gain_db(gain_db),
     .gain_low_db(gain_low_db), .gain_high_db(gain_high_db), .offset_v(offset_v),
+    .cycle_offset(cycle_offset),
     .tau_up_ns(tau_up_ns), .tau_down_ns(tau_down_ns),
     .slew_up(slew_up), .slew_down(slew_down),
     .out_low(out_low), .out_high(out_high),

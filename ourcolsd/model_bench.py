@@ -370,6 +370,18 @@ def settling_parameters(step, settle_ns, tail_ns):
     return tau, high * 1e3
 
 
+def step_offset(up, down, cr_cs):
+    """(c, a) from the two settled steps, up = a Vr + c and down = -Cr/Cs a Vr + c.
+
+    c holds the OTA's offset and the switches' charge, and a the plates'
+    parasitics and the OTA's gain, as the integrator shows them.
+    """
+    if not up > 0 > down:
+        raise BenchError(f"steps must rise, then fall: {up} and {down} V")
+    a_step = (up - down) / ((1 + cr_cs) * VR)
+    return up - a_step * VR, a_step
+
+
 # ============================================================================
 # Model over the INL grid
 # ============================================================================
@@ -450,10 +462,12 @@ def main():
         settling["step_up_v"], settling["settle_up_ns"], settling["tail_up_ns"])
     tau_down, slew_down = settling_parameters(
         settling["step_down_v"], settling["settle_down_ns"], settling["tail_down_ns"])
+    cycle_offset, a_step = step_offset(
+        settling["step_up_v"], settling["step_down_v"], blocks["cr_cs"])
     parameters = {
         "a_ratio": blocks["a_ratio"], "cr_cs": blocks["cr_cs"], "gain_db": blocks["gain_db"],
         "gain_low_db": blocks["gain_low_db"], "gain_high_db": blocks["gain_high_db"],
-        "offset_v": blocks["offset_v"], "tau_up_ns": tau_up, "tau_down_ns": tau_down,
+        "offset_v": blocks["offset_v"], "cycle_offset": cycle_offset, "tau_up_ns": tau_up, "tau_down_ns": tau_down,
         "slew_up": slew_up, "slew_down": slew_down,
         "out_low": blocks["out_low"], "out_high": blocks["out_high"],
     }
@@ -470,6 +484,7 @@ def main():
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")
     print(f"gain_least_db = {blocks['gain_least_db']:.6g}")
+    print(f"a_step = {a_step:.6g}")
     for name in SETTLING_FIGURES:
         print(f"{name} = {settling[name]:.6g}")
     print(f"transitions = {len(found)}")
