@@ -96,9 +96,11 @@ module inl_tb #(
     // Reset phase
     repeat (cycles) cycle(1'b1, 1'b0, 1'b0, 1'b0);
 
-    // Gap: flip in its first cycle, column to the signal level
-    col = reset_level - difference;
+    // Gap: flip in its first cycle, column to the signal level. The last
+    // reset-phase sample ends in the cycle before, so the column moves only
+    // once the gap has begun.
     cycle(1'b0, 1'b0, 1'b0, 1'b1);
+    col = reset_level - difference;
     repeat (GapCycles - 1) cycle(1'b0, 1'b0, 1'b0, 1'b1);
 
     // Signal phase

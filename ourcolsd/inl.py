@@ -11,16 +11,8 @@ def _finite(value, what):
     return float(value)
 
 
-def cluster_transitions(points):
-    """{code k: input level where the count first reaches k} within one cluster.
-
-    points are (input, count) pairs on a uniform grid of step h. The level
-    of code k is the cluster's start, plus h for each point that counts
-    below k, less h/2: the midpoint of the step for a monotonic staircase,
-    and the code-density estimate where the count dithers. Only codes that
-    the cluster brackets (its first count below k, its last at k or above)
-    are returned.
-    """
+def _cluster(points):
+    """Inputs and counts of a cluster sorted by input, and its step."""
     if len(points) < 2:
         raise ValueError("a cluster needs at least two points")
     inputs = [_finite(level, "input") for level, _ in points]
@@ -39,12 +31,40 @@ def cluster_transitions(points):
     for left, right in zip(inputs, inputs[1:]):
         if abs(right - left - step) > 1e-3 * step:
             raise ValueError(f"a cluster's grid is not uniform near {left:.6g}")
+    return inputs, counts, step
 
+
+def cluster_transitions(points):
+    """{code k: input level where the count first reaches k} within one cluster.
+
+    points are (input, count) pairs on a uniform grid of step h. The level
+    of code k is the cluster's start, plus h for each point that counts
+    below k, less h/2: the midpoint of the step for a monotonic staircase,
+    and the code-density estimate where the count dithers. Only codes that
+    the cluster brackets (its first count below k, its last at k or above)
+    are returned.
+    """
+    inputs, counts, step = _cluster(points)
     transitions = {}
     for code in range(counts[0] + 1, counts[-1] + 1):
         below = sum(1 for count in counts if count < code)
         transitions[code] = inputs[0] + step * below - step / 2
     return transitions
+
+
+def flat_clusters(clusters):
+    """(count, first input, last input) of each cluster whose count never moves.
+
+    Such a code is wider than the cluster, so its own transition lies below
+    the first input and the next code's above the last, less and more half
+    a step.
+    """
+    flats = []
+    for points in clusters:
+        inputs, counts, step = _cluster(points)
+        if len(set(counts)) == 1:
+            flats.append((counts[0], inputs[0] - step / 2, inputs[-1] + step / 2))
+    return flats
 
 
 def transitions(clusters):
@@ -81,12 +101,15 @@ def worst(values):
     return best
 
 
-def inl(found, line="endpoint"):
+def inl(found, line="endpoint", flats=()):
     """(worst INL in LSB, its code, LSB in input units) from {code: level}.
 
     INL(k) = k - (slope T(k) + intercept): positive where the converter
     reads high. The line runs through the first and last transitions
-    (endpoint) or is the least-squares fit to all of them (best).
+    (endpoint) or is the least-squares fit to all of them (best). A flat
+    cluster (count, low, high) bounds its code's INL from below and the
+    next code's from above, and a bound that lies away from zero counts as
+    that code's INL.
     """
     if len(found) < 3:
         raise ValueError(f"{len(found)} transitions; at least 3 are needed")
@@ -103,8 +126,18 @@ def inl(found, line="endpoint"):
     else:
         raise ValueError(f"line must be endpoint or best, not {line!r}")
     errors = [code - (slope * level + intercept) for level, code in pairs]
+    codes = list(codes)
+    for count, low, high in flats:
+        below = count - (slope * _finite(low, "flat input") + intercept)
+        above = count + 1 - (slope * _finite(high, "flat input") + intercept)
+        if below > 0:
+            errors.append(below)
+            codes.append(count)
+        if above < 0:
+            errors.append(above)
+            codes.append(count + 1)
     value = worst(errors)
-    return value, pairs[errors.index(value)][1], 1 / slope
+    return value, codes[errors.index(value)], 1 / slope
 
 
 def read_counts(path, expected):

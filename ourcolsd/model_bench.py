@@ -293,7 +293,10 @@ def step_control(name, start):
         final=f"{start + 0.75e-6:.4g}", end=f"{start + 0.79e-6:.4g}")
 
 
-BLOCK_FIGURES = ["gain_least_db", "gain_db", "gain_low_db", "gain_high_db", "offset_v", "out_low", "out_high", "a_ratio", "cr_cs"]
+BLOCK_FIGURES = [
+    "gain_least_db", "gain_db", "gain_low_db", "gain_high_db", "offset_v", "out_low", "out_high",
+    "a_ratio", "cr_cs",
+]
 SETTLING_FIGURES = [
     "settle_up_ns", "tail_up_ns", "step_up_v", "settle_down_ns", "tail_down_ns", "step_down_v",
 ]
@@ -397,7 +400,7 @@ def grid():
     return clusters
 
 
-def run_model(folder, parameters, clusters):
+def run_model(folder, parameters, clusters, cycles=CYCLES):
     """Counts of the model and column logic at each input, by cluster."""
     inputs = [level for cluster in clusters for level in cluster]
     (folder / "inputs.txt").write_text("".join(f"{level:.9f}\n" for level in inputs))
@@ -405,7 +408,7 @@ def run_model(folder, parameters, clusters):
     overrides = [f"-Pinl_tb.{name}={value:.9g}" for name, value in parameters.items()]
     compile_ = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), "-s", "inl_tb",
-         f"-Pinl_tb.cycles={CYCLES}", f"-Pinl_tb.reset_level={RESET_LEVEL}", *overrides,
+         f"-Pinl_tb.cycles={cycles}", f"-Pinl_tb.reset_level={RESET_LEVEL}", *overrides,
          *[str(ROOT / source) for source in SOURCES]],
         capture_output=True, text=True)
     if compile_.returncode != 0:
@@ -467,8 +470,8 @@ def main():
     parameters = {
         "a_ratio": blocks["a_ratio"], "cr_cs": blocks["cr_cs"], "gain_db": blocks["gain_db"],
         "gain_low_db": blocks["gain_low_db"], "gain_high_db": blocks["gain_high_db"],
-        "offset_v": blocks["offset_v"], "cycle_offset": cycle_offset, "tau_up_ns": tau_up, "tau_down_ns": tau_down,
-        "slew_up": slew_up, "slew_down": slew_down,
+        "offset_v": blocks["offset_v"], "cycle_offset": cycle_offset,
+        "tau_up_ns": tau_up, "tau_down_ns": tau_down, "slew_up": slew_up, "slew_down": slew_down,
         "out_low": blocks["out_low"], "out_high": blocks["out_high"],
     }
 
@@ -477,8 +480,9 @@ def main():
     clusters = run_model(folder, parameters, grid())
     model_seconds = time.time() - model_started
     found = inl.transitions(clusters)
-    endpoint, endpoint_code, lsb = inl.inl(found, "endpoint")
-    best, best_code, _ = inl.inl(found, "best")
+    flats = inl.flat_clusters(clusters)
+    endpoint, endpoint_code, lsb = inl.inl(found, "endpoint", flats)
+    best, best_code, _ = inl.inl(found, "best", flats)
 
     # Figures
     for name, value in parameters.items():
@@ -488,6 +492,7 @@ def main():
     for name in SETTLING_FIGURES:
         print(f"{name} = {settling[name]:.6g}")
     print(f"transitions = {len(found)}")
+    print(f"flat_clusters = {len(flats)}")
     print(f"lsb_uv = {lsb * 1e6:.6g}")
     print(f"inl_endpoint_code = {endpoint_code}")
     print(f"inl_bestfit_lsb = {abs(best):.4f}")

@@ -148,3 +148,26 @@ def test_garbled_counts_file_fails(tmp_path):
 def test_missing_counts_file_fails(tmp_path):
     with pytest.raises(OSError):
         inl.read_counts(tmp_path / "none.txt", 1)
+
+
+# Codes wider than a cluster
+
+IDEAL = {code: code - 0.5 for code in range(1, 11)}
+
+
+def test_wide_code_bounds_its_inl():
+    # count 5 from 3.8 to 6.0: code 5 came at least 0.7 early, code 6 0.5 late
+    flats = inl.flat_clusters([[(3.85 + 0.1 * n, 5) for n in range(22)]])
+    assert flats == [(5, pytest.approx(3.8), pytest.approx(6.0))]
+    value, code, _ = inl.inl(IDEAL, "endpoint", flats)
+    assert (value, code) == (pytest.approx(0.7), 5)
+
+
+def test_wide_code_late_side():
+    value, code, _ = inl.inl(IDEAL, "endpoint", [(5, 4.45, 6.3)])
+    assert (value, code) == (pytest.approx(-0.8), 6)
+
+
+def test_flat_within_its_code_adds_nothing():
+    value, _, _ = inl.inl(IDEAL, "endpoint", [(5, 4.6, 5.4)])
+    assert value == pytest.approx(0.0)
