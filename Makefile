@@ -32,7 +32,7 @@ STAGES := spice/phase_delay.sp
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors crossed layout merged clean
+.PHONY: all logic replay tb counter reset test conversion-transistors crossed model-inl layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -121,6 +121,13 @@ conversion-transistors: logic layout merged
 	for run in $(TRANSISTOR_RUN)/spec/conversion_transistors/*/; do \
 	  echo "$$run"; $(PYTHON) -m ourcolsd.power $$run; \
 	done; exit $$status
+
+# ----------------------------------------------------------------------------
+# Real-number model: block runs and the 1024+1024 INL sweep at tt
+# ----------------------------------------------------------------------------
+
+model-inl: logic layout merged
+	signoff sim signoff/ourcolsd.toml model --corner tt --out build/model_inl
 
 # ----------------------------------------------------------------------------
 # Crossed corners, one bench a block, no mismatch, outside CI

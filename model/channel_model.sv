@@ -48,18 +48,21 @@ module channel_model #(
   // State
   // ==========================================================================
 
-  localparam real Vr   = vrefp - vrefn;
+  // Defaults are the design's ratios and references and an OTA near ideal;
+  // the model bench sets every OTA and capacitor figure from its block runs.
+
+  localparam real Vr = vrefp - vrefn;
 
   // In phi2 the top plates hang Cs + Cr on the virtual ground, so the
   // finite gain leaks the state by a (1 + Cr/Cs)/A a cycle.
   localparam real Load = a_ratio * (1.0 + cr_cs);
 
-  real     v     = 0.0;    // OUT - VG, charge on Cf over Cf
-  real     x     = 0.0;    // Cs sample, COL - VREFN
+  real     v      = 0.0;   // OUT - VG, Cf's charge over Cf
+  real     x      = 0.0;   // Cs sample, COL - VREFN
+  real     rest;           // OUT at V = 0
   real     vg;
   real     out;
-  real     rest;             // OUT at V = 0
-  logic    b;                // DAC decision applied in phi2
+  logic    b;              // DAC decision in phi2
   logic    dac_valid;
   realtime phi2_start;
   int      errors = 0;
