@@ -15,6 +15,7 @@ PYTHON    ?= python3
 
 LOGIC     := build/logic
 TB_BUILD  := build/tb
+MODEL     ?= model/channel_model.sv
 
 PORTS_column_logic   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11
 PORTS_column_front   := VPWR VGND CLR EN CMP PHI1 PHI2 DEC DACP DACN CLEAR_B COUNT_B
@@ -32,11 +33,11 @@ STAGES := spice/phase_delay.sp
 BLOCKS := column_logic column_front column_counter phase_gen
 REPLAY := build/replay
 
-.PHONY: all logic replay tb counter reset test conversion-transistors crossed model-inl layout merged clean
+.PHONY: all logic replay sequence tb counter reset logic-tb test flow conversion-transistors crossed model-inl layout merged clean
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: logic replay layout merged
+all: logic replay sequence layout merged
 
 # ----------------------------------------------------------------------------
 # Synthesis to sky130_fd_sc_hd
@@ -81,7 +82,7 @@ $(REPLAY)/counter_replay: benches/counter_replay.sv $(LOGIC)/column_counter.json
 # Icarus testbenches
 # ----------------------------------------------------------------------------
 
-tb: counter reset
+tb: counter reset logic-tb
 
 # Conversions with random decision streams, on delay-annotated cell models
 counter: $(TB_BUILD)/column_logic_tb.vvp
@@ -95,9 +96,41 @@ $(TB_BUILD)/column_logic_tb.vvp: tb/column_logic_tb.sv tb/cell_models.sv rtl/col
 reset: $(TB_BUILD)/reset_tb.vvp
 	$(VVP) -n $<
 
-$(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
+$(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv rtl/sequencer.sv
 	@mkdir -p $(TB_BUILD)
 	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s reset_tb $(KIT_V) $^
+
+# Sequencer and column logic around the channel model, counts against the
+# ideal count; a failed check exits non-zero unless LOGIC_TB_ARGS=+figures
+logic-tb: $(TB_BUILD)/logic_tb.vvp
+	$(VVP) -n $< $(LOGIC_TB_ARGS)
+
+$(TB_BUILD)/logic_tb.vvp: tb/logic_tb.sv tb/cell_models.sv rtl/sequencer.sv rtl/column_logic.sv \
+                          rtl/phase_gen.sv rtl/phase_delay.sv $(MODEL)
+	@mkdir -p $(TB_BUILD)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s logic_tb $^
+
+# ----------------------------------------------------------------------------
+# Sequencer levels for the conversion deck
+# ----------------------------------------------------------------------------
+
+# The sequencer RTL runs five conversions back to back in Icarus and logs
+# its outputs cycle by cycle; the deck takes PWL sources written from that
+# log, and its post step checks the channel's pins against it.
+SEQUENCE       := build/sequence
+SEQUENCE_NS    := 64
+
+sequence: $(foreach n,$(SEQUENCE_NS),$(SEQUENCE)/sequencer_$(n).sp)
+
+$(SEQUENCE)/sequence_log_%.vvp: tb/sequence_log_tb.sv rtl/sequencer.sv
+	@mkdir -p $(SEQUENCE)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -P sequence_log_tb.N=$* -o $@ -s sequence_log_tb $^
+
+$(SEQUENCE)/sequencer_%.log: $(SEQUENCE)/sequence_log_%.vvp
+	$(VVP) -n $< +log=$@
+
+$(SEQUENCE)/sequencer_%.sp: $(SEQUENCE)/sequencer_%.log ourcolsd/sequence.py
+	$(PYTHON) -m ourcolsd.sequence $< $@
 
 # ----------------------------------------------------------------------------
 # Tests: logic benches, then the measurement code
@@ -106,6 +139,17 @@ $(TB_BUILD)/reset_tb.vvp: tb/reset_tb.sv rtl/column_logic.sv
 test: logic replay tb
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
 	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Column logic through the stock OpenROAD flow, slow and fast
+# ----------------------------------------------------------------------------
+
+# products under FLOW_WORK; the figures from its reports
+FLOW_WORK ?= build/flow
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+	$(PYTHON) -m ourcolsd.flow $(FLOW_WORK)
 
 # ----------------------------------------------------------------------------
 # All-transistor conversion, 64+64 cycles, five inputs, ff
@@ -175,4 +219,4 @@ $(MERGED)/%.spice: $(LAYOUT)/%.gds spice/%.sp signoff/%.toml ourcolsd/fingers.py
 	$(PYTHON) -m ourcolsd.fingers build/extracted/$*.spice $@
 
 clean:
-	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY) $(LAYOUT) $(MERGED)
+	rm -rf $(LOGIC) $(TB_BUILD) $(REPLAY) $(LAYOUT) $(MERGED) $(FLOW_WORK)

@@ -336,6 +336,51 @@ unless a note names the sign-off run inside ``.ci/run``.
    Open: the falling step at ss, with the sinks still below the tail, the
    gain and the floating hold's margin miss.
 
+2.13 OTA second cut out of reach with the constant-gm bias inside 500 uW
+   Probed at ss on copies of the two-way settling deck with the OTA's
+   nodes and device currents saved (the best schematic cut of note 2.12):
+   the tail carries 77.8 uA there against about 120 at tt, the sinks 54.8
+   and each cascode branch 15.9. On the falling step VG rises by only
+   78 mV, so the pair is not fully steered (60 against 17 uA); the mirror
+   side cuts off and OUT falls at about 11 mV/ns on the 38 uA of the
+   right cascode, and its last 15 mV settle with the phi2 loop's own time
+   constant, 5 ns: the loop crosses at 32 MHz at ss against 45.6 at tt,
+   with 80 deg of margin. The falling step takes 47 to 51 ns there.
+   Attempts (copies of the settling deck at ss; copies of the loop and
+   gain decks at tt, ss, ff and the 1.62 V, 85 C crossings):
+   (a) each bias line held by 100 pF in turn (cascode_n, cascode_p,
+   bias_n, cascode_in, IBIAS): ss falling step 50.5 to 52.6 ns against
+   50.8 for the same copy (these copies, (a) and (b), ran without the
+   sign-off's ngspice compatibility setting, which gives 49.6 ns), so the
+   bias lines do not set it;
+   (b) 10 or 25 uA more in both sinks, or 25 uA in the mirror side only:
+   53.2 to 54.6 ns, so the cut-off does not set the time at ss either;
+   (c) the non-dominant poles (fold cascodes a third as wide, loads, load
+   cascodes or input cascodes half as wide, fold clamps removed): the
+   hold-floating margin moved by -0.3 to +2.5 deg;
+   (d) the input pair 1.5 or 2 times as wide, or at l = 0.35: the phi2
+   crossing moved by -28 to +2%, since beta falls as the pair's gate
+   capacitance grows;
+   (e) the bias branches cut from 53 to 26 uA, with bypass capacitors in
+   place of current, and the saving put into the tail (145 uA) and the
+   sinks: phi2 crossing 36.3 MHz at ss (+12%), ss falling step 47.1 ns,
+   but hold-floating margin 47 to 59 deg and 0.8 dB less gain;
+   (f) the damped output load swept over 0.75 to 1.3 pF and 1.2 to 4 kOhm:
+   at tt the floating hold reaches 58 to 59 deg only where the phi2
+   crossing falls to 44 to 46 MHz, about 32 MHz again at ss.
+   Cause: the constant-gm bias sets the pair's gm as 1/R, and over the
+   locked corners the phi2 crossing spreads from 0.71 to 1.19 times its
+   tt value (at ss the resistor is 13.8% and the MIM 11.5% high, and the
+   devices cold), while the floating hold crosses 2.5 to 2.9 times higher
+   than phi2 (beta 0.87 against 0.6 on about half the load). Settling at
+   ss wants about 45 MHz there; the floating hold's 60 deg wants at most
+   about 46 MHz at tt and ff. Both hold only with 40 to 55% more tail
+   current, about 600 uW for the channel against 500.
+   Open: a bias whose gm tracks the capacitors (a switched-capacitor
+   resistor at the modulator clock) or a smaller spread of the crossing
+   over the corners; the OTA stays as drawn and the two-way benches wait
+   for it (pending list).
+
 3 Logic
 =======
 
@@ -448,6 +493,25 @@ unless a note names the sign-off run inside ``.ci/run``.
    and the gaps read 1.19 to 2.33 ns inside the channel over tt, ss and
    ff with three mismatch samples each.
 
+3.12 Logic bench reads unknown levels at time zero
+   The logic bench saw x on the DAC select in the first phi2. Cause:
+   RESET_B started low with no edge, so the sequencer's asynchronous
+   reset did nothing until the first clock. Fix: the bench and the reset
+   test drive RESET_B low at 1 ns, and the logic bench checks phi2 only
+   after the release; the sequencer log run does the same.
+
+3.13 Unknown-level check of a concatenation in Icarus
+   The logic bench reported CMP and DEC unknown while both were 0.
+   Cause: in Icarus 13, $isunknown of a concatenation returns 1 for known
+   bits; single bits and vectors read right. Fix: the check reduces with
+   XOR and compares against x.
+
+3.14 Known answers of the ideal count passed in another order
+   The logic bench's first known-answer checks of its ideal count failed
+   (5 failures): the reset and signal levels were passed in the other
+   order from the function's. Fix: the order corrected; the known answers
+   thus catch a wrong ideal count.
+
 4 Layout
 ========
 
@@ -487,3 +551,33 @@ unless a note names the sign-off run inside ``.ci/run``.
    first drawing failed Magic's latch-up rules LU.2 and LU.3, since the
    pair, cascode and sink rows had taps only at their ends; tap stripes
    with a contact on every lane now run in four of its channels.
+
+5 Flow
+======
+
+5.1 Kept delay cells routed without supplies
+   dont_touch was set before the power grid, and global_connect skips
+   dont_touch cells (ODB-0383): the delay cells and the enable inverter
+   were routed with VPWR, VGND, VPB and VNB on no net, and the flow still
+   passed. Fix: flow/keep.tcl ties the supply pins before dont_touch and
+   checks them; flow/report.tcl fails the flow on any unconnected supply
+   pin.
+
+5.2 DACN failed setup by 1.9 ns
+   DACN = PHI1 + PHI2 ~DEC, so an output delay against phi2 timed the phi1
+   phase itself as data. Fix: a commented false path from the PHI1 and
+   PHI2 ports to DACP and DACN; the decision's path to them stays timed,
+   and the phase edges are the phase generator's (``phases`` bench).
+
+5.3 Setup slack of a borrowing latch read 0.0000
+   OpenSTA gives a latch that borrows time a slack of 0 (the decision
+   latch borrows 4.75 ns), so the row would pass with no margin shown.
+   Fix: the report takes the latch's margin as its largest borrow less
+   the borrow taken, 18.8 ns at the slow corner.
+
+5.4 Slack report crashed the flow
+   report_checks inside a loop over find_timing_paths freed the path ends
+   being looped over (signal 11), and with_output_to_variable runs its
+   body in its own scope. Fix: the path ends are read out first and the
+   command is built as a list. This OpenROAD names corners scenes and has
+   no sta::find_corner; worst_slack -corner serves.
