@@ -101,6 +101,29 @@ def worst(values):
     return best
 
 
+def _line_through(pairs, line):
+    """(slope, intercept) of the endpoint or the least-squares line."""
+    if line == "endpoint":
+        (first_level, first_code), (last_level, last_code) = pairs[0], pairs[-1]
+        slope = (last_code - first_code) / (last_level - first_level)
+        return slope, first_code - slope * first_level
+    if line == "best":
+        return _line(pairs)
+    raise ValueError(f"line must be endpoint or best, not {line!r}")
+
+
+def curve(found, line="endpoint"):
+    """[(code, transition, INL in LSB)] in the order of the transitions."""
+    if len(found) < 3:
+        raise ValueError(f"{len(found)} transitions; at least 3 are needed")
+    pairs = sorted((_finite(level, "transition"), code) for code, level in found.items())
+    codes = [code for _, code in pairs]
+    if codes != sorted(codes):
+        raise ValueError("transitions are not in the order of their codes")
+    slope, intercept = _line_through(pairs, line)
+    return [(code, level, code - (slope * level + intercept)) for level, code in pairs], slope, intercept
+
+
 def inl(found, line="endpoint", flats=()):
     """(worst INL in LSB, its code, LSB in input units) from {code: level}.
 
@@ -111,22 +134,9 @@ def inl(found, line="endpoint", flats=()):
     next code's from above, and a bound that lies away from zero counts as
     that code's INL.
     """
-    if len(found) < 3:
-        raise ValueError(f"{len(found)} transitions; at least 3 are needed")
-    pairs = sorted((_finite(level, "transition"), code) for code, level in found.items())
-    codes = [code for _, code in pairs]
-    if codes != sorted(codes):
-        raise ValueError("transitions are not in the order of their codes")
-    if line == "endpoint":
-        (first_level, first_code), (last_level, last_code) = pairs[0], pairs[-1]
-        slope = (last_code - first_code) / (last_level - first_level)
-        intercept = first_code - slope * first_level
-    elif line == "best":
-        slope, intercept = _line(pairs)
-    else:
-        raise ValueError(f"line must be endpoint or best, not {line!r}")
-    errors = [code - (slope * level + intercept) for level, code in pairs]
-    codes = list(codes)
+    points, slope, intercept = curve(found, line)
+    codes = [code for code, _, _ in points]
+    errors = [error for _, _, error in points]
     for count, low, high in flats:
         below = count - (slope * _finite(low, "flat input") + intercept)
         above = count + 1 - (slope * _finite(high, "flat input") + intercept)

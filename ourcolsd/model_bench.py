@@ -435,6 +435,16 @@ def run_model(folder, parameters, clusters, cycles=CYCLES):
 # Bench
 # ============================================================================
 
+def write_curve(path, found):
+    """INL against both lines at each transition, for the datasheet's plot."""
+    endpoint, _, _ = inl.curve(found, "endpoint")
+    best, _, _ = inl.curve(found, "best")
+    rows = ["code,transition_v,inl_endpoint_lsb,inl_bestfit_lsb"]
+    for (code, level, error), (_, _, error_best) in zip(endpoint, best):
+        rows.append(f"{code},{level:.9f},{error:.5f},{error_best:.5f}")
+    path.write_text("\n".join(rows) + "\n")
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -483,6 +493,7 @@ def main():
     flats = inl.flat_clusters(clusters)
     endpoint, endpoint_code, lsb = inl.inl(found, "endpoint", flats)
     best, best_code, _ = inl.inl(found, "best", flats)
+    write_curve(folder / "inl.csv", found)
 
     # Figures
     for name, value in parameters.items():

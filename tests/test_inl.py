@@ -171,3 +171,10 @@ def test_wide_code_late_side():
 def test_flat_within_its_code_adds_nothing():
     value, _, _ = inl.inl(IDEAL, "endpoint", [(5, 4.6, 5.4)])
     assert value == pytest.approx(0.0)
+
+
+def test_curve_in_transition_order():
+    points, slope, _ = inl.curve({3: 2.3, 1: 0.0, 2: 1.0, 4: 3.0}, "endpoint")
+    assert [code for code, _, _ in points] == [1, 2, 3, 4]
+    assert slope == pytest.approx(1.0)
+    assert [error for _, _, error in points] == pytest.approx([0.0, 0.0, -0.3, 0.0])
