@@ -141,10 +141,10 @@ test: logic replay tb
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------------
-# Column logic through the stock OpenROAD flow, slow and fast
+# Column logic and sequencer through the stock flow
 # ----------------------------------------------------------------------------
 
-# products under FLOW_WORK; the figures from its reports
+# products under FLOW_WORK, a folder each; the figures from their reports
 FLOW_WORK ?= build/flow
 
 flow:

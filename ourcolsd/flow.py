@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# flow.py  --  routed column logic: violations, slack, delay cells
+# flow.py  --  routed logic: violations, slack, delay cells
 # ----------------------------------------------------------------------------
 
 import json
@@ -10,8 +10,10 @@ from pathlib import Path
 
 from .wave import BadInput, post_step
 
-# ORFS folders of the run, under the work folder
-DESIGN = "sky130hd/column_logic/base"
+# designs, each in its own folder under the work folder
+DESIGNS = ("column_logic", "sequencer")
+# the one with the kept delay cells
+DELAY_DESIGN = "column_logic"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 # route metrics: final detailed-route DRC, nets over the antenna rule
@@ -24,14 +26,19 @@ INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\
 
 
 def paths(work):
-    """The flow's reports that the figures come from."""
-    work = Path(work)
-    return {
-        "slack": work / "reports" / DESIGN / "6_corner_slack.rpt",
-        "route": work / "logs" / DESIGN / "5_2_route.json",
-        "synth": work / "results" / DESIGN / "1_2_yosys.v",
-        "routed": work / "results" / DESIGN / "6_final.v",
-    }
+    """{design: {report: path}}: the flow's reports that the figures come from."""
+    found = {}
+    for design in DESIGNS:
+        folder = Path(work) / design
+        run = Path("sky130hd") / design / "base"
+        found[design] = {
+            "slack": folder / "reports" / run / "6_corner_slack.rpt",
+            "route": folder / "logs" / run / "5_2_route.json",
+        }
+        if design == DELAY_DESIGN:
+            found[design]["synth"] = folder / "results" / run / "1_2_yosys.v"
+            found[design]["routed"] = folder / "results" / run / "6_final.v"
+    return found
 
 
 def read_text(path):
@@ -104,16 +111,35 @@ def kept_delay_cells(synthesised, routed):
     return sum(routed.get(name) == master for name, master in delays.items())
 
 
+def worst_designs(by_design):
+    """(violations, setup, hold) over designs: violations summed, slacks the least."""
+    violations = sum(found[0] for found in by_design.values())
+    setup = min(found[1] for found in by_design.values())
+    hold = min(found[2] for found in by_design.values())
+    return violations, setup, hold
+
+
 def figures(work):
     found = paths(work)
-    setup, hold = worst_slacks(read_slacks(found["slack"]))
-    return {
-        "route_violations": read_route_violations(found["route"]),
+    by_design = {}
+    for design in DESIGNS:
+        setup, hold = worst_slacks(read_slacks(found[design]["slack"]))
+        by_design[design] = (read_route_violations(found[design]["route"]), setup, hold)
+    violations, setup, hold = worst_designs(by_design)
+    delays = found[DELAY_DESIGN]
+    result = {
+        "route_violations": violations,
         "setup_slack_ns": setup,
         "hold_slack_ns": hold,
-        "delay_cells_kept": kept_delay_cells(read_instances(found["synth"]),
-                                             read_instances(found["routed"])),
+        "delay_cells_kept": kept_delay_cells(read_instances(delays["synth"]),
+                                             read_instances(delays["routed"])),
     }
+    # each design's own
+    for design, (violations, setup, hold) in by_design.items():
+        result[f"route_violations_{design}"] = violations
+        result[f"setup_slack_{design}_ns"] = setup
+        result[f"hold_slack_{design}_ns"] = hold
+    return result
 
 
 def main(argv=None):
