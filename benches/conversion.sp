@@ -44,7 +44,13 @@ CLCLR clearb 0 43f
 * setting at twice its time (design failures, note 3.10). The post step
 * holds DEC still while the top plates reach VG, and equal to the
 * comparator's decision, besides the count.
-.option klu method=gear
+*
+* Device bypass skips a device's evaluation while its terminal voltages
+* move by less than the tolerances: 18.3 and 19.5 s against 22.6 and 27.3 s
+* for an 8+8 conversion side by side, with the same time points; on full
+* runs the counts stay, and a residue moves by about 0.4 mV, within the
+* spread of the decision sequence (design failures, note 3.15).
+.option klu method=gear bypass=1
 .save v(p_twarm) v(p_tcyc) v(p_period) v(xdut.out) v(xdut.vg) v(colrep) v(dec)
 +     v(en) v(countb) v(clearb) v(xdut.phi2e) v(xdut.strobe) v(xdut.cmpq) v(col) v(xdut.phi1e)
 +     v(clr) v(rst) v(up) v(flip)

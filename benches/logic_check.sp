@@ -55,8 +55,10 @@ Cdec    dec    0 5f
 * Kit logic rings under the default trapezoidal method and the counter
 * slips (71 for 64 at tt). Gear costs less but let stage 0 toggle with no
 * clock edge at ff, on a clock rise after a long step; trtol=1 counts right.
-* KLU factors faster than the default solver here.
-.option trtol=1 klu
+* KLU factors faster than the default solver here. Device bypass skips a
+* settled device's evaluation: 174 against 221 s side by side at ss, the
+* same counts (design failures, note 3.15).
+.option trtol=1 klu bypass=1
 
 .control
 set num_threads=1

@@ -512,6 +512,25 @@ unless a note names the sign-off run inside ``.ci/run``.
    order from the function's. Fix: the order corrected; the known answers
    thus catch a wrong ideal count.
 
+3.15 Conversion and counter runs over their CPU budget
+   After the RC phase generator a 64+64 conversion still took 141.6 to
+   200.8 s of one idle core against 90, and the whole of .ci/run 256.9
+   CPU-minutes against 200. ngspice's own count of one 8+8 conversion at
+   tt (rusage all) gave 24.0 s of analysis, 17.2 s of it in loading the
+   devices, for 5430 time points and 26.6k iterations: the cost is the
+   devices' evaluation, not the matrix. Looser absolute tolerances
+   (abstol 1e-10, vntol 1e-5), gear order 3 and a lower iteration limit
+   changed nothing. Device bypass, which skips a device whose terminal
+   voltages moved by less than the tolerances, gave 18.3 and 19.5 s
+   against 22.6 and 27.3 s side by side with the same time points, and
+   174 against 221 s for a logic_check run at ss with the same counts.
+   On the full five-input runs of commit 498b073 (tt and ss sample 3) the
+   counts and decisions stayed, and the figures that hang on the decision
+   sequence moved as a different sequence moves them: the flip error at
+   ss sample 3 from 3.48 to 0.15%, the least OUT from 0.4765 to 0.4819 V,
+   the offset from 34 to 53 uV. Kept in the conversion and logic_check
+   decks; the budgets stay open (pending list).
+
 4 Layout
 ========
 
