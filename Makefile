@@ -118,7 +118,7 @@ $(TB_BUILD)/logic_tb.vvp: tb/logic_tb.sv tb/cell_models.sv rtl/sequencer.sv rtl/
 # its outputs cycle by cycle; the deck takes PWL sources written from that
 # log, and its post step checks the channel's pins against it.
 SEQUENCE       := build/sequence
-SEQUENCE_NS    := 64
+SEQUENCE_NS    := 64 16
 
 sequence: $(foreach n,$(SEQUENCE_NS),$(SEQUENCE)/sequencer_$(n).sp)
 
@@ -159,9 +159,9 @@ flow:
 # the counts are printed by sample
 TRANSISTOR_RUN := build/conversion_transistors
 
-conversion-transistors: logic layout merged
+conversion-transistors: logic sequence layout merged
 	signoff sim signoff/ourcolsd.toml conversion_transistors --corner ff --samples 2 \
-	  --at ncycles=64 --at inputs=5 -j 2 --out $(TRANSISTOR_RUN); status=$$?; \
+	  -j 2 --out $(TRANSISTOR_RUN); status=$$?; \
 	for run in $(TRANSISTOR_RUN)/spec/conversion_transistors/*/; do \
 	  echo "$$run"; $(PYTHON) -m ourcolsd.power $$run; \
 	done; exit $$status

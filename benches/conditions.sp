@@ -3,8 +3,8 @@
 * ----------------------------------------------------------------------------
 
 * The including deck sets fclk and ncycles first, then includes the
-* sequencer's sources: the conversion deck those written from the
-* sequencer RTL's run, the power deck the hand-written ones of sequence.sp.
+* sequencer's sources written from the sequencer RTL's run (make
+* sequence) for that N.
 
 .include pixel.sp
 

@@ -57,8 +57,14 @@ MIM capacitor spread far less over process, supply and temperature than
 gate delays, and the restoring inverter pairs a standard and a low-Vt
 PMOS so that its threshold stays at half the supply.
 
-The cycle order of one conversion is given below. The sequencer levels
-change about 2 ns after the rising CLK edge.
+The cycle order of one conversion is given below. The sequencer
+(``rtl/sequencer.sv``, one for the array) changes its outputs on the rising
+CLK edge, with phi2e, which holds the last phi2 charge, already falling on
+that edge; the conversion deck applies its levels 2 ns after the edge,
+from an Icarus run of the same RTL, and checks them at the channel's pins
+in every cycle. TX is high in cycles N+3 and N+4 and DONE in 2N+6; with
+START held high the next conversion's cycle 0 follows DONE with no idle
+cycle.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +227,12 @@ size are beside the devices in the SPICE files.
      - rtl/column_logic.sv
      - decision latch, DAC select, 12-bit ripple counter with bit inversion
      - 502 MOS as kit cells
+   * - sequencer (one for the array)
+     - rtl/sequencer.sv
+     - CLR, RST, UP, EN, FLIP, TX, DONE for N = 64 or 1024 (LONG), flops on
+       the rising CLK edge, asynchronous RESET_B, back-to-back conversions
+       on START
+     - 82 kit cells after synthesis
    * - phase generator
      - rtl/phase_gen.sv, spice/phase_delay.sp
      - phi1, phi1e, phi2, phi2e, strobe from CLK through two RC delay

@@ -15,7 +15,9 @@ The circuits are hand-written SPICE subcircuits in `spice/`, the per-column
 logic and phase generator are SystemVerilog in `rtl/` synthesised to
 sky130_fd_sc_hd cells (the phase generator's two delays are hand-written RC
 stages, `spice/phase_delay.sp`), and the benches are plain ngspice decks in
-`benches/`.
+`benches/`. The channel's real-number model is SystemVerilog in `model/`,
+the global sequencer is RTL in `rtl/sequencer.sv`, and `flow/run.sh` takes
+the column logic and the sequencer through the kit's stock OpenROAD flow.
 The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
@@ -138,9 +140,23 @@ three mismatch samples) and by the `power` bench, in which every block and
 all the logic are transistors. The all-transistor 64+64 conversion stays
 available as `make conversion-transistors` (ff, mismatch samples 1 and 2).
 
+The sequencer's levels (CLR, RST, UP, EN, FLIP and the bench pixel's
+transfer gate) come from an Icarus run of the sequencer RTL
+(`tb/sequence_log_tb.sv`, `make sequence`), written as PWL sources whose
+edges lie at cycle numbers times {tcyc} behind 1 kOhm, so 20 MHz scales.
+The post step checks the channel's five pins against the RTL's own log in
+every cycle of the run (row `sequence_mismatches`), so the deck and the
+switch network can never read FLIP differently from the sequencer. The
+bench pixel holds its transfer gate from the sequencer's TX pulse to the
+next clear, since it stands for the photodiode's charge by a held level.
+The power deck takes the same RTL's run at N = 16 (its short length is a
+parameter, 64 by default; `make sequence` writes both).
+
 Kit logic rings under ngspice's trapezoidal rule, so every deck that holds
 kit logic integrates by gear, with `trtol=1` where the transistor counter
-runs (design failures, notes 3.6 to 3.10). The conversion bench also holds
+runs (design failures, notes 3.6 to 3.10). The conversion and counter decks
+run with device bypass, which skips a device whose terminal voltages moved
+by less than the tolerances (note 3.15). The conversion bench also holds
 the decision latch still while the top plates reach VG, and its output equal
 to the comparator's decision.
 
@@ -188,8 +204,9 @@ that a two-hour CI on a 2-core machine allows, and is listed in
 ## Fresh machine
 
 The project needs the tools of this machine kind: ngspice, Yosys with
-read_slang, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, and `signoff`,
-the project's sign-off tool. Only a SIGNOFF PASS verdict of `signoff run` is
+read_slang, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. Only a SIGNOFF PASS verdict of `signoff run` is
 signed off; SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`.
 
@@ -213,9 +230,12 @@ extractions too), runs `make test`, runs `signoff run` on each
 configuration in `signoff/` and prints `signoff/pending`.
 `signoff/ota.toml`, `signoff/comparator.toml` and `signoff/intcap.toml`
 sign off each drawn block alone (DRC in KLayout and Magic, LVS, its rows on
-the extracted netlist); the planted faults are a slip in the bias mirror's
-width (caught by `settling`) and a miscount in the capacitor array's map
-(caught by LVS). `make crossed` runs one bench a block at the crossed corners of
+the extracted netlist). The four planted faults are patches applied to a
+copy: a slip in the OTA bias mirror's width (caught by `settling`), a
+miscount in the capacitor array's map (caught by LVS), FLIP sent as a
+one-cycle pulse by the sequencer (caught by the logic bench) and the DAC's
+switch to VREFP drawn at a tenth of its width (caught by the model's INL,
+whose settling parameter it moves). `make crossed` runs one bench a block at the crossed corners of
 `signoff/crossed/corners.toml`, outside CI.
 
 ## Tree
@@ -223,12 +243,13 @@ width (caught by `settling`) and a miscount in the capacitor array's map
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: switches, intcap, ota, bias, comparator, phase delay stage, channel |
-| `rtl/` | column logic (front and counter) and phase generator |
-| `benches/` | ngspice decks, the bench pixel and sequence, the counter replay |
-| `tb/` | Icarus benches of the logic |
-| `ourcolsd/` | Python measurement code of the benches, finger merge of extracted netlists |
-| `tests/` | tests of the measurement code, planted faults |
-| `flow/` | netlist writer of the synthesised logic |
+| `rtl/` | column logic (front and counter), phase generator, sequencer |
+| `model/` | real-number model of the channel and its INL bench |
+| `benches/` | ngspice decks (the power and all-transistor decks share `power_core.sp`), the bench pixel and conditions, the counter replay |
+| `tb/` | Icarus benches of the logic: counter, reset, logic bench around the model, sequencer log for the decks |
+| `ourcolsd/` | Python measurement code of the benches (conversion, power, sequence, model, INL, flow), finger merge of extracted netlists |
+| `tests/` | tests of the measurement code (inputs under `cases/`), planted faults under `faults/` |
+| `flow/` | stock OpenROAD flow of the column logic and sequencer (run.sh, configurations, SDC, keep and report scripts), netlist writer of the synthesised logic |
 | `layout/` | klayout.db scripts of the drawn blocks (OTA, comparator, capacitor array) |
 | `signoff/` | sign-off configurations (channel, OTA, comparator, capacitor array; crossed corners under `crossed/`), copy of the locked limits, pending list |
-| `doc/` | datasheet, design review, design failures |
+| `doc/` | datasheet, design review, design failures, plot and table scripts |
