@@ -2,6 +2,7 @@
 # model_bench.py  --  model parameters from block runs, then INL
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import re
@@ -400,7 +401,7 @@ def grid():
     return clusters
 
 
-def run_model(folder, parameters, clusters, cycles=CYCLES):
+def run_model(folder, parameters, clusters, cycles=CYCLES, reset_level=RESET_LEVEL):
     """Counts of the model and column logic at each input, by cluster."""
     inputs = [level for cluster in clusters for level in cluster]
     (folder / "inputs.txt").write_text("".join(f"{level:.9f}\n" for level in inputs))
@@ -408,7 +409,7 @@ def run_model(folder, parameters, clusters, cycles=CYCLES):
     overrides = [f"-Pinl_tb.{name}={value:.9g}" for name, value in parameters.items()]
     compile_ = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(binary), "-s", "inl_tb",
-         f"-Pinl_tb.cycles={cycles}", f"-Pinl_tb.reset_level={RESET_LEVEL}", *overrides,
+         f"-Pinl_tb.cycles={cycles}", f"-Pinl_tb.reset_level={reset_level:.9g}", *overrides,
          *[str(ROOT / source) for source in SOURCES]],
         capture_output=True, text=True)
     if compile_.returncode != 0:
@@ -453,13 +454,18 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def main():
-    started = time.process_time()
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+@dataclasses.dataclass
+class Corner:
+    """The model's parameters at a corner, with the block figures they came from."""
+    parameters: dict
+    blocks: dict
+    settling: dict
+    a_step: float
+    spice_seconds: float
 
-    # Block runs at this corner
+
+def corner_parameters(folder, header, netlist):
+    """Block runs at this corner, then the model's parameters from them."""
     spice_started = time.time()
     blocks = run_ngspice(folder, "blocks", BLOCKS_DECK.format(header=header, netlist=netlist),
                          BLOCK_FIGURES)
@@ -484,6 +490,18 @@ def main():
         "tau_up_ns": tau_up, "tau_down_ns": tau_down, "slew_up": slew_up, "slew_down": slew_down,
         "out_low": blocks["out_low"], "out_high": blocks["out_high"],
     }
+    return Corner(parameters, blocks, settling, a_step, spice_seconds)
+
+
+def main():
+    started = time.process_time()
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+
+    # Block runs at this corner
+    corner = corner_parameters(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    parameters, blocks, settling = corner.parameters, corner.blocks, corner.settling
+    a_step, spice_seconds = corner.a_step, corner.spice_seconds
 
     # Model over the grid
     model_started = time.time()
