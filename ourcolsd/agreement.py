@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import conversion, model_bench
+from . import conversion, inl, model_bench
 from .model_bench import ROOT, BenchError, subcircuit
 from .wave import BadInput
 
@@ -101,7 +101,7 @@ def worst_difference(model_counts, transistor_counts):
 
 
 def model_count(folder, parameters, level_reset, level_signal, fclk):
-    """The model's count at the transistor run's unloaded levels."""
+    """The model's count and final residue at the transistor run's unloaded levels."""
     for level in (level_reset, level_signal):
         if not math.isfinite(level):
             raise BenchError(f"column level {level} is no number")
@@ -109,7 +109,10 @@ def model_count(folder, parameters, level_reset, level_signal, fclk):
     folder.mkdir(parents=True, exist_ok=True)
     grouped = model_bench.run_model(folder, settings, [[level_reset - level_signal]], cycles=CYCLES,
                                     reset_level=level_reset)
-    return grouped[0][0][1]
+    _, count, residue = inl.read_counts(folder / "counts.txt", 1)[0]
+    if count != grouped[0][0][1]:
+        raise BenchError(f"{folder}: the model's count was read as {count} and {grouped[0][0][1]}")
+    return count, residue
 
 
 # ============================================================================
@@ -140,17 +143,18 @@ def main():
 
     # Model at the run's unloaded levels
     model_started = time.time()
-    counts = [model_count(folder / f"model_{number}", corner.parameters, result.level_reset,
-                          result.level_signal, settings["fclk_hz"])
-              for number, result in enumerate(results, 1)]
+    model = [model_count(folder / f"model_{number}", corner.parameters, result.level_reset,
+                         result.level_signal, settings["fclk_hz"])
+             for number, result in enumerate(results, 1)]
     model_seconds = time.time() - model_started
+    counts = [count for count, _ in model]
     difference = worst_difference(counts, [result.count for result in results])
 
     # Figures
     for name, value in corner.parameters.items():
         print(f"{name} = {value:.6g}")
     print(f"a_step = {corner.a_step:.6g}")
-    for number, (count, result) in enumerate(zip(counts, results), 1):
+    for number, ((count, residue), result) in enumerate(zip(model, results), 1):
         print(f"level_reset_{number}_v = {result.level_reset:.6f}")
         print(f"level_signal_{number}_v = {result.level_signal:.6f}")
         print(f"model_count_{number} = {count}")
@@ -158,6 +162,7 @@ def main():
         print(f"applied_{number} = {result.applied}")
         print(f"ideal_{number} = {result.ideal}")
         print(f"residue_{number}_v = {result.residue_final:.6g}")
+        print(f"model_residue_{number}_v = {residue:.6g}")
     print(f"sequence_mismatches = {pins[1]}")
     print(f"decision_slips = {slips[0]}")
     print(f"block_s = {corner.spice_seconds:.1f}")

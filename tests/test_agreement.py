@@ -82,15 +82,27 @@ def test_failed_run_fails(tmp_path):
 @pytest.mark.parametrize("signal", [1.05, 0.85, 0.25])
 def test_model_count_ideal(tmp_path, signal):
     expected = ideal_count(1.05 - VREFN, signal - VREFN, 64).count
-    assert agreement.model_count(tmp_path, IDEAL, 1.05, signal, 10e6) == expected
+    assert agreement.model_count(tmp_path, IDEAL, 1.05, signal, 10e6)[0] == expected
 
 
 def test_model_count_known(tmp_path):
     # N (x_R - x_S)/Vr = 56.9 at 1.05 and 0.25 V, 14.2 at 1.05 and 0.85 V
-    assert agreement.model_count(tmp_path / "low", IDEAL, 1.05, 0.25, 10e6) == 56
-    assert agreement.model_count(tmp_path / "mid", IDEAL, 1.05, 0.85, 10e6) == 14
+    # residues -0.889 and -0.222 of a step, a Vr/4
+    count, residue = agreement.model_count(tmp_path / "low", IDEAL, 1.05, 0.25, 10e6)
+    assert (count, residue) == (56, pytest.approx(-0.2, abs=1e-6))
+    count, residue = agreement.model_count(tmp_path / "mid", IDEAL, 1.05, 0.85, 10e6)
+    assert (count, residue) == (14, pytest.approx(-0.05, abs=1e-6))
 
 
 def test_model_level_garbled(tmp_path):
     with pytest.raises(BenchError):
         agreement.model_count(tmp_path, IDEAL, float("nan"), 0.25, 10e6)
+
+
+# Bench
+
+def test_bench_without_corner_fails(monkeypatch):
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"]:
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(BenchError):
+        agreement.main()
