@@ -20,8 +20,10 @@ CONVERSION_MINUTES = 40
 # Inputs, reset then signal: 1.05 and 1.05 V, 1.05 and 0.85 V, 1.05 and
 # 0.25 V. At equal levels N (x_R - x_S)/Vr is 0, so the count is the
 # flipped residue's alone: 0 only if the signal phase, started from -V_R,
-# retraces the reset phase's decisions. 0.25 V is the window's low end,
-# the largest count, where a gain error shows most.
+# retraces the reset phase's decisions, and its ideal final residue, 0,
+# lies a(Vr - x_S) = 0.06 of a step above the edge where the count steps,
+# so an error of the flip moves the count here first. 0.25 V is the
+# window's low end, the largest count, where a gain error shows most.
 SIGNAL_3 = 0.25
 
 # conversion deck lines that this bench writes anew, each found once
