@@ -668,7 +668,7 @@ With high resistors and capacitors at ff the constant-gm bias gives the
 OTA 28% less current than at the locked ff corner (159 against 222 uA,
 ``ota_gain``) while the capacitors grow, and settling takes 59.1 ns; at ss
 and 85 C it takes 45.6 ns. The settling bench steps upward only; the
-falling step is slower (section 9). The counter, comparator, phases, start-up and
+falling step is slower (section 10). The counter, comparator, phases, start-up and
 noise hold at every crossing. The misses are listed in ``signoff/pending``;
 the locked corners stay as they are.
 
@@ -731,7 +731,184 @@ conversion's CPU time against 59 merged ones.
 
 .. image:: intcap_layout.png
 
-8 Plots
+8 Model, sequencer and flow
+===========================
+
+8.1 Real-number model
+---------------------
+
+The model (``model/channel_model.sv``) is the analog part of one column,
+switch network, integrator with its OTA and comparator, as real numbers
+beside the column logic RTL. It follows the recursion of section 2: each
+enabled phi2 adds a (x - (Cr/Cs) b Vr) plus the per-cycle offset to
+V = OUT - VG, the OTA's finite gain enters as leakage with the gain read
+over OUT, each direction slews and then settles exponentially over the
+phi2 time actually simulated, OUT clips at the OTA's limits, FLIP turns V
+into -V, RST sets V to 0, and the comparator strobes OUT against VCM at the
+start of phi1. The ``model`` bench first simulates the blocks at the corner
+(OTA gain over 0.46 to 0.94 V, offset and clip; Cs, Cr and Cf from plate
+currents of the extracted array; a rising and a falling phi2 step of a Vr
+with the switches, comparator load and phase generator), then runs the
+model with the column logic over the 10-bit conversion (1024+1024 cycles,
+210 inputs in 21 clusters across 0 to 0.8 V, an eighth of an LSB apart)
+and reads the INL against the endpoint line through the end transitions.
+The parameters and the INL below come from the model bench of the CI run
+of commit 25aa442, on the OTA, comparator and array extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - a = Cs/Cf
+     - 0.24949
+     - 0.24955
+     - 0.24941
+   * - Cr/Cs
+     - 0.99963
+     - 0.99967
+     - 0.99958
+   * - OTA gain at VCM, least over 0.46 to 0.94 V (dB)
+     - 71.8, 68.7
+     - 69.3, 67.5
+     - 71.4, 65.2
+   * - per-cycle offset (mV)
+     - -3.0
+     - -2.0
+     - -3.6
+   * - settling of a Vr step, rising and falling (ns)
+     - 37.9, 44.6
+     - 38.0, 41.4
+     - 35.1, 51.5
+   * - INL, endpoint line (LSB)
+     - 0.063
+     - 0.088
+     - 0.356
+   * - INL, best-fit line (LSB)
+     - 0.056
+     - 0.061
+     - 0.216
+
+With ideal parameters the same grid reads 0.093 LSB against the endpoint
+line, so tt and ss sit at the grid's resolution; at ff the slow falling
+step (section 10) shows. The per-cycle offset, mostly switch charge (the
+OTA's own offset is about 0.2 mV), stays well inside the 12.5 mV at which
+a sample 50 mV inside a reference overloads the loop. The model's flip is
+exact and its comparator has no offset: a constant flip error or threshold
+shifts the count by a constant and leaves the INL.
+
+The ``agreement`` bench takes the same parameters and compares the model
+with the transistor conversion (counter replayed, sequencer levels from
+its RTL) on three 64+64 inputs at reset 1.05 V: signal 1.05 V, where the
+count is the flipped residue alone and a flip error moves it first; 0.85 V;
+and 0.25 V, the window's end, where a gain error shows most. The counts
+below come from the CI run of commit 25aa442.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal level
+     - tt, model / transistors
+     - ss
+     - ff
+   * - 1.05 V
+     - 0 / 0
+     - 0 / 0
+     - 0 / 1
+   * - 0.85 V
+     - 14 / 14
+     - 14 / 14
+     - 14 / 14
+   * - 0.25 V
+     - 56 / 56
+     - 56 / 56
+     - 56 / 56
+
+At ff the transistor residue of the equal-level input crossed a decision
+edge that the model's exact flip does not reach (the flip leaves 7.0% of a
+Vr there, section 10). At 0.25 V the transistors' final residue sits 0.31,
+0.48 and 0.36 of a step above the model's at tt, ss and ff: the DAC step
+against the sample is 0.5 to 0.9% larger in the transient than the
+capacitor ratio says, of the size of the column's settling error at the
+end of phi1 (row ``col_settle``), which the model does not carry.
+
+8.2 Sequencer and logic
+-----------------------
+
+The sequencer (section 2) is behavioural RTL with a single clock, CLK,
+and an asynchronous RESET_B. The logic bench (``tb/logic_tb.sv``) runs the
+sequencer, the phase generator's logic view and the column logic around
+the model with ideal parameters, checks every cycle's seven outputs against
+the sequence of section 2 (8336 checks), each count against the ideal count
+and against the decisions the DAC applied, and counts unknown levels as
+failures: 19 conversions (N = 64 and 1024, both ends of the window, inputs
+beyond both references, negative differences, back-to-back conversions and
+waits in DONE), 0 failures. The reset test reads 22 outputs of the column
+logic and the sequencer after reset, none unknown (CI run of commit
+25aa442).
+
+8.3 Flow
+--------
+
+``flow/run.sh`` takes the column logic and the sequencer through the kit's
+stock OpenROAD flow (sky130hd) at the slow (ss, -40 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) libraries with a 5% derate, at a 50 ns modulator
+clock; the ripple counter's stage clocks are declared as generated clocks,
+and the three delay cells of the counter's delayed enable are kept and
+counted in the routed netlist. The slacks below come from the ``flow``
+bench of the CI run of commit 25aa442.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Setup, slow / fast (ns)
+     - Hold, slow / fast (ns)
+     - Routing violations
+   * - column logic
+     - 15.54 / 17.30
+     - 0.44 / 0.25
+     - 0
+   * - sequencer
+     - 0.35 / 2.18
+     - 0.87 / 0.26
+     - 0
+
+The sequencer's outputs reach its pins within 3 ns of the CLK edge; the
+column logic takes EN and CLR up to 5 ns into phi1, which starts 2d after
+CLK, so the array's wiring keeps at least 4 ns. Its 0.35 ns of setup margin
+is the slow corner's set flop and the output buffer that the flow adds.
+
+8.4 Planted faults
+------------------
+
+Each planted fault is a patch, applied by the sign-off to a copy of the
+project, whose first lines say it is a deliberate test bug. The four below
+were caught in the CI run of commit 25aa442.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - bias_mirror_width
+     - the bias block's OTA output takes one finger's width as its total,
+       so the OTA runs on half its current
+     - ``settling``
+   * - intcap_map_miscount
+     - one Cr unit of the capacitor array's map written as a dummy
+     - LVS of the array (``signoff/intcap.toml``)
+   * - flip_pulse
+     - FLIP sent as a one-cycle pulse by the sequencer
+     - the logic bench (``logic_failures``)
+   * - dac_switch_width
+     - the DAC's PMOS switch to VREFP at a tenth of its width
+     - the model's INL (``model_inl``), through its settling parameter
+
+9 Plots
 =======
 
 The plot below shows the residue V = OUT - VG at the end of each cycle and
@@ -746,33 +923,41 @@ ideal of 28, with an analog error of -0.18 count.
 
 .. image:: conversion.png
 
-9 Open items
-============
+10 Open items
+=============
 
 Rows not met and parts not built are listed in ``signoff/pending`` with
 their reasons; the main ones are summarised here.
 
 The channel converts every input to its ideal count at tt, ss and ff with
 three mismatch samples each, with the OTA, the comparator and the
-capacitor array extracted; the counter equals the applied decisions in
-every run, and the decision latch no longer flips inside a time step. The
-column's settling error at the end of phi1 is 0.57 to 1.05% of full scale
-against the plan's 0.05%, a gain error of the same size, since the bench
-column (2 pF and 1 kOhm in four sections, a 20 uA native follower)
-recovers from the kick of Cs with about 22 ns (design failures, note
-2.9); it leaves an analog error of up to 0.45 count at full scale. The
-flip leaves up to 5.5% of a Vr at ff against 5%. In one ss sample the
-comparator took about 12 ns on an input within a few millivolts of its
-threshold, so its decision was read late by the check at 10 ns.
+capacitor array extracted; the counter equals the applied decisions and
+the channel's pins carry the sequencer RTL's levels in every run (CI run
+of commit 25aa442). The column's settling error at the end of phi1 is 0.56
+to 1.05% of full scale against the plan's 0.05%, a gain error of the same
+size, since the bench column (2 pF and 1 kOhm in four sections, a 20 uA
+native follower) recovers from the kick of Cs with about 22 ns (design
+failures, note 2.9); it leaves an analog error of up to 0.45 count at full
+scale. The flip leaves up to 5.6% of a Vr at ff against 5% (7.0% on the
+agreement bench's input at the window's end). The comparator's late
+decision on an OUT within a few millivolts of VCM, which the check at
+10 ns read once at ss before, was seen once in the typical run without
+mismatch, which no row judges, and in none of the nine mismatch samples.
 
 The OTA meets its rows only as the benches now show it. Its falling step
-of a Vr settles in 42 to 51 ns, since the mirror branch cuts off (note
-2.11); its gain over the swing plus 15 mV falls to 65.2 dB at ff; with
-HOLD floating its loop has 44 to 48 degrees (runs of the drawn OTA
-extracted, at one corner each, in the design review of the drawn core); and at the crossed corners
-the gain falls at the top of the swing at 1.62 V and 85 C and settling is
-slow with high resistors and capacitors at ff and at ss and 85 C
-(section 6). A conversion costs more than the 90 s of one core budgeted,
-the sign-off CI more than 200 CPU-minutes, and the per-column logic is 502
-transistors against a budget of 400. The real-number model, the global
-sequencer and the OpenROAD flow are not built yet.
+of a Vr settles in 41 to 52 ns (the model bench reads 44.6, 41.4 and 51.5
+ns at tt, ss and ff); its gain over the swing plus 15 mV falls to 65.2 dB
+at ff; with HOLD floating its loop has 44 to 48 degrees; and at 1.62 V and
+85 C the gain falls at the top of the swing, the loop has 59.3 degrees at
+ff and settling takes 45.6 ns at ss (rows of the configuration, section 6).
+A second cut of the OTA on the schematic met settling both ways at tt and
+ff and at the 1.62 V, 85 C crossings, but took 49.6 ns falling at ss and
+missed the gain and the floating hold's margin; with the constant-gm bias
+the phi2 loop's crossing spreads from 0.71 to 1.19 times its typical value
+over the corners, and settling at ss and 60 degrees with HOLD floating at
+tt and ff hold together only with 40 to 55% more OTA current, about 600 uW
+for the channel against 500 (design failures, note 2.13). The OTA stays as
+drawn, and the two-way benches wait for a cut that meets them.
+
+A conversion costs more than the 90 s of one core budgeted, and the
+per-column logic is 502 transistors against a budget of 400.

@@ -119,8 +119,8 @@ and the test or run that covers it. Results are kept in section 4.
      - FLIP is a level, high from the first gap cycle until the next RST;
        the switch network takes it as a level through a break-before-make
        pair. The bench drives it so.
-     - conversion bench. Control waveforms from the sequencer RTL wait for
-       the sequencer (listed as open).
+     - conversion bench with the sequencer RTL's levels, row
+       ``sequence_mismatches``; logic bench; fault ``flip_pulse``.
 
 2 Findings on the first channel
 ===============================
@@ -393,8 +393,11 @@ unless a row names another run.
        498b073); open. A dead flip gives more than 100% and -8/9 count of
        analog error (``tests/test_ideal.py``).
    * - S2
-     - FLIP is a level in the benches and the switch network; the
-       sequencer is not built (open).
+     - FLIP is a level in the sequencer RTL; the conversion, power and
+       agreement decks take their levels from its Icarus run, and
+       ``sequence_mismatches`` is 0 in every conversion run; the logic bench
+       checks 8336 sequence levels with 0 failures, and FLIP sent as a
+       one-cycle pulse is caught (CI run of commit 25aa442): met.
    * - R11
      - ``counter_error`` 0 in every conversion run; ``logic_check`` counts
        64, -65 and 31 at tt, ss and ff and three samples at each;
@@ -459,33 +462,48 @@ unless a row names another run.
        run of commit 498b073). Open.
    * - R23
      - Cause confirmed on the schematic at tt (design failures, note
-       2.11); the bench change and an OTA that settles both ways are not
-       landed. Open (``settling-falling`` in the pending list).
+       2.11); a second cut met both directions at tt and ff but not at ss
+       (49.6 ns), where the phi2 loop crosses at 32 MHz; out of reach with
+       the constant-gm bias inside 500 uW (note 2.13). The bench change
+       waits for an OTA that meets it. Open (``settling-falling``).
    * - R24
-     - Open (``ota-gain-swing``, ``crossed-ota-gain``).
+     - The crossings are rows of the configuration
+       (``ota_gain_crossed``: 55.4 dB at ff, 1.62 V, 85 C). Open
+       (``ota-gain-swing``; design failures, notes 2.12 and 2.13).
    * - R25
-     - Open (``hold-floating-margin``); a resistor in series with the
-       OTA's output capacitor gave 61.0 to 72.6 deg on the schematic.
+     - Open (``hold-floating-margin``): the floating hold crosses 2.5 to
+       2.9 times higher than phi2, so 60 deg at tt and ff and settling at ss
+       need 40 to 55% more OTA current with this bias (design failures,
+       note 2.13); ``ota_loop_crossed`` 59.3 deg at ff, 1.62 V, 85 C.
    * - R26
-     - Not built (the sequencer is part of the model and logic work).
+     - Built: ``make sequence`` runs the sequencer RTL in Icarus and writes
+       PWL sources at cycle numbers times {tcyc}; the post step checks the
+       five pins in every cycle, 0 mismatches in every conversion run (CI
+       run of commit 25aa442): met.
    * - R27
      - ``analog_error_counts`` 0.24 to 0.30 at tt, 0.40 to 0.45 at ss and
        0.28 to 0.35 at ff over the mismatch samples, 2.79 at tt and 20 MHz
        (CI run of commit 498b073); ``make test`` passes its known-answer
        tests.
    * - R28
-     - Not built (the flow is part of the model and logic work).
+     - The three delay cells of the delayed enable are kept (dont_touch,
+       supplies tied first) and counted in the routed netlist, row
+       ``flow_delay_cells`` 3 (CI run of commit 25aa442): met.
    * - R29
      - Decision 0.83 to 2.89 ns (ss) on the bias block's current, no wrong
        decision (CI run of commit 498b073): met.
    * - R30
-     - Open with R23 to R25; power 345.5 uW at tt (CI run of commit
-       498b073).
+     - Branch currents planned from measured figures at ss (design
+       failures, note 2.13): tail 77.8 uA, sinks 54.8 and branches 15.9 uA
+       there; open with R23 to R25; power 345.4 uW at tt (CI run of commit
+       25aa442).
    * - R31
      - One 64+64 conversion at tt took 210 s of analysis against 350 s for
        the kit delay cells, side by side on a shared machine, and 141.6 to
        200.8 against 263.7 to 264.9 s each alone on an idle one; gaps met at every corner
-       and sample (R8). The budget of 90 s stays open.
+       and sample (R8). With device bypass a conversion took 130.3 s alone
+       and 104 to 161 s in CI (design failures, note 3.15). The budget of
+       90 s stays open.
    * - R32
      - Met (R1).
    * - R33

@@ -231,7 +231,7 @@ configuration in `signoff/` and prints `signoff/pending`.
 `signoff/ota.toml`, `signoff/comparator.toml` and `signoff/intcap.toml`
 sign off each drawn block alone (DRC in KLayout and Magic, LVS, its rows on
 the extracted netlist). The four planted faults are patches applied to a
-copy: a slip in the OTA bias mirror's width (caught by `settling`), a
+copy: a slip in the width of the bias block's OTA output (caught by `settling`), a
 miscount in the capacitor array's map (caught by LVS), FLIP sent as a
 one-cycle pulse by the sequencer (caught by the logic bench) and the DAC's
 switch to VREFP drawn at a tenth of its width (caught by the model's INL,
