@@ -381,6 +381,21 @@ unless a note names the sign-off run inside ``.ci/run``.
    over the corners; the OTA stays as drawn and the two-way benches wait
    for it (pending list).
 
+2.14 Flip of Cf leaves 5.6% of a Vr at ff
+   ``flip_error`` read 5.59% of a Vr at ff sample 2 against 5 (CI run of
+   commit 3827e72), the same -12.3 mV on every input, whose residues
+   before the flip are alike. Cause: the charge of the flip switches and
+   the junction and plate capacitance of the plate that crosses to VG.
+   Attempts on a 16+16-cycle copy of that run (5.96% there): half-size
+   dummies of opposite phase on both plates of Cf, 5.71%; the OUT-side
+   PMOS of the flip TGs at half width, 4.05%; both devices of those TGs
+   at half width, 4.73%; the two NMOS to VG at half width, 4.92%; the
+   PMOS and the NMOS to VG both at half width, 3.29%, but the TGs sit in
+   the loop in series with Cf, and settling then took 48.9 ns at ss and
+   the loop margin fell to 59.7 deg at ff (``signoff sim`` of ``settling``
+   and ``ota_loop`` at tt, ss and ff on the changed switches). Not kept;
+   the flip's charge wants cancelling without narrowing the loop's TGs.
+
 3 Logic
 =======
 
