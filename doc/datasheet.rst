@@ -51,7 +51,7 @@ forms phi1 = CLKd1 CLKd2, phi2 = ~CLKd1 ~CLKd2 and the early phases from
 CLK and CLKd2 with kit gates, so the gap between phi1 and phi2 is d. Inside
 the channel d is 1.19 ns at ff to 2.33 ns at ss over three mismatch
 samples at each corner (rows ``phase_gap`` and ``phase_gap_max``, CI run
-of commit 498b073, generator on the schematic, OTA, comparator and array
+of commit 25aa442, generator on the schematic, OTA, comparator and array
 extracted), and 1.12 to 2.19 ns at the crossed corners (section 6). A poly resistor and a
 MIM capacitor spread far less over process, supply and temperature than
 gate delays, and the restoring inverter pairs a standard and a low-Vt
@@ -244,7 +244,7 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
-inside ``.ci/run`` on a clean clone of commit 498b073. The OTA, the
+inside ``.ci/run`` on a clean clone of commit 25aa442. The OTA, the
 comparator and the capacitor array are simulated from their extracted
 layouts; the switch network, bias and logic from the schematic with
 junction areas, and the wiring between blocks as estimated loads, so the
@@ -307,19 +307,19 @@ more.
      - met on the schematic (stretch)
    * - residual offset after CDS, no trim, reported
      - no limit
-     - 707.99
+     - 754.79
      - uV
      - tt
-     - 707.99
-     - 707.99
+     - 754.79
+     - 754.79
      - measured on the schematic (stretch)
    * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 345.5
+     - 345.44
      - uW
      - tt
-     - 345.5
-     - 345.5
+     - 345.44
+     - 345.44
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
@@ -363,36 +363,36 @@ more.
      - met on the schematic
    * - model INL over the 10-bit, 1024+1024-cycle conversion
      - at most 1
-     - 
+     - 0.356
      - LSB
-     - 
-     - 
-     - 
-     - not measured
+     - ff
+     - 0.0626
+     - 0.356
+     - met on the schematic
    * - model against transistors on the 64+64-cycle conversion, worst \|difference\|
      - at most 1
-     - 
+     - 1
      - count
-     - 
-     - 
-     - 
-     - not measured
+     - ff
+     - 0
+     - 1
+     - met on the schematic
    * - self-checking logic bench around the model, failed checks
      - at most 0
-     - 
+     - 0
      - count
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - self-checking logic bench around the model, conversions checked
      - at least 16
-     - 
+     - 19
      - count
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 19
+     - 19
+     - met
    * - Icarus reset test, outputs unknown after reset
      - at most 0
      - 0
@@ -403,37 +403,45 @@ more.
      - met
    * - stock OpenROAD flow, routing violations
      - at most 0
-     - 
+     - 0
      - count
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - worst setup slack at slow and fast corners with a 5% derate
      - at least 0
-     - 
+     - 0.3495
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.3495
+     - 0.3495
+     - met
    * - worst hold slack at slow and fast corners with a 5% derate
      - at least 0
-     - 
+     - 0.2477
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.2477
+     - 0.2477
+     - met
    * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 5.5096
+     - 5.5911
      - %
      - ff sample 2
-     - 0.54071
-     - 5.5096
+     - 0.1557
+     - 5.5911
      - missed on the schematic
    * - count against the applied decisions, worst input
+     - at most 0
+     - 0
+     - count
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - cycles times pins (CLR, RST, UP, EN, FLIP) whose level differs from the sequencer RTL's log
      - at most 0
      - 0
      - count
@@ -451,27 +459,27 @@ more.
      - met on the schematic
    * - DEC in phi2 against the comparator 10 ns after its strobe
      - at most 0
-     - 1
-     - count
-     - ss sample 2
      - 0
-     - 1
-     - missed on the schematic
+     - count
+     - tt sample 1
+     - 0
+     - 0
+     - met on the schematic
    * - least OUT at the end of an enabled phi2
      - at least 0.475
-     - 0.47646
+     - 0.47795
      - V
-     - ss sample 3
-     - 0.47646
-     - 0.48483
+     - ss sample 2
+     - 0.47795
+     - 0.48331
      - met on the schematic
    * - greatest OUT at the end of an enabled phi2
      - at most 0.925
-     - 0.90368
+     - 0.90496
      - V
-     - ff sample 3
-     - 0.90143
-     - 0.90368
+     - ss sample 1
+     - 0.89893
+     - 0.90496
      - met on the schematic
    * - least unloaded column level of the inputs
      - at least 0.25
@@ -499,11 +507,11 @@ more.
      - met on the schematic
    * - \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample
      - at most 0.05
-     - 1.0487
+     - 1.0479
      - %
      - ss sample 2
-     - 0.56971
-     - 1.0487
+     - 0.5643
+     - 1.0479
      - missed on the schematic
    * - comparator decision on 1 mV after the strobe
      - at most 5
@@ -569,6 +577,38 @@ more.
      - 0
      - 0
      - met on the schematic
+   * - OTA DC gain, least over the integrator output swing, 1.62 V and 85 C
+     - at least 66
+     - 55.431
+     - dB
+     - ff temp=85 vdd=1.62
+     - 55.431
+     - 64.694
+     - missed on the schematic
+   * - OTA phase margin, least of the loop configurations, 1.62 V and 85 C
+     - at least 60
+     - 59.315
+     - deg
+     - ff temp=85 vdd=1.62
+     - 59.315
+     - 68.485
+     - missed on the schematic
+   * - integrator settling to 0.1% of its largest step, 1.62 V and 85 C
+     - at most 40
+     - 45.597
+     - ns
+     - ss temp=85 vdd=1.62
+     - 38.107
+     - 45.597
+     - missed on the schematic
+   * - delay cells of the delayed enable kept in the routed netlist
+     - at least 3, at most 3
+     - 3
+     - count
+     - tt
+     - 3
+     - 3
+     - met
 
 .. end of table
 
@@ -669,8 +709,13 @@ OTA 28% less current than at the locked ff corner (159 against 222 uA,
 ``ota_gain``) while the capacitors grow, and settling takes 59.1 ns; at ss
 and 85 C it takes 45.6 ns. The settling bench steps upward only; the
 falling step is slower (section 10). The counter, comparator, phases, start-up and
-noise hold at every crossing. The misses are listed in ``signoff/pending``;
-the locked corners stay as they are.
+noise hold at every crossing. The OTA's three crossings at 1.62 V and 85 C
+that the configuration's ``at`` key reaches are now rows of it
+(``ota_gain_crossed``, ``ota_loop_crossed``, ``settling_crossed``, at ss
+and ff), and the CI run of commit 25aa442 read the same 55.4 dB, 59.3
+degrees and 45.6 ns there (section 5); the passive crossing stays in
+``make crossed``. The misses are listed in ``signoff/pending``; the
+locked corners stay as they are.
 
 7 Layout
 ========
@@ -694,17 +739,17 @@ netlist. The table below gives the figures of those runs.
      - 7595
      - 547
      - DC gain 67.2 dB, least of tt, ss, ff (``ota_alone``, 5 uA ideal bias)
-     - ``signoff run signoff/ota.toml``, CI run of commit 498b073
+     - ``signoff run signoff/ota.toml``, CI run of commit 25aa442
    * - comparator
      - 1293
      - 116
      - decision 2.89 ns at worst (ss), biased by the bias block; no wrong decision
-     - ``signoff run signoff/comparator.toml``, CI run of commit 498b073
+     - ``signoff run signoff/comparator.toml``, CI run of commit 25aa442
    * - capacitor array
      - 8320
      - 132
      - Cr/Cs within 0.042%, Cs/Cf within 0.24% of 0.25, worst ff
-     - ``signoff run signoff/intcap.toml``, CI run of commit 498b073
+     - ``signoff run signoff/intcap.toml``, CI run of commit 25aa442
 
 The OTA's rows run in signal order, the PMOS load at the top and the
 input pair at the bottom, symmetric about one axis. The input pair is
@@ -827,7 +872,7 @@ below come from the CI run of commit 25aa442.
      - 56 / 56
 
 At ff the transistor residue of the equal-level input crossed a decision
-edge that the model's exact flip does not reach (the flip leaves 7.0% of a
+edge that the model's exact flip does not reach (the flip leaves 7.1% of a
 Vr there, section 10). At 0.25 V the transistors' final residue sits 0.31,
 0.48 and 0.36 of a step above the model's at tt, ss and ff: the DAC step
 against the sample is 0.5 to 0.9% larger in the transient than the
@@ -916,12 +961,23 @@ the counter value through the third input of the conversion bench (reset
 1.05 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
 ``doc/plots.py`` from the tt run of the conversion bench in the sign-off
-run of section 5 (CI run of commit 498b073), with the OTA, comparator and
-capacitor array extracted, the other blocks schematic, and the counter
-replayed on its gate-level netlist; that input counted 28 against an
-ideal of 28, with an analog error of -0.18 count.
+run of section 5 (CI run of commit 25aa442), with the OTA, comparator and
+capacitor array extracted, the other blocks schematic, the sequencer's
+levels from its RTL and the counter replayed on its gate-level netlist;
+that input counted 28 against an ideal of 28, with an analog error of
+-0.17 count.
 
 .. image:: conversion.png
+
+The plot below shows the model's transfer and its INL against the endpoint
+line over the 10-bit conversion at tt, ss and ff, each corner with the
+parameters of its own block runs (section 8.1). It was made by
+``doc/model_plots.py`` from the model bench of the same CI run, with the
+OTA, comparator and array extracted. The steps of about 0.06 LSB follow
+the INL grid's clusters; the slow falling step at ff bends the curve by
+up to 0.36 LSB.
+
+.. image:: model.png
 
 10 Open items
 =============
@@ -938,8 +994,9 @@ to 1.05% of full scale against the plan's 0.05%, a gain error of the same
 size, since the bench column (2 pF and 1 kOhm in four sections, a 20 uA
 native follower) recovers from the kick of Cs with about 22 ns (design
 failures, note 2.9); it leaves an analog error of up to 0.45 count at full
-scale. The flip leaves up to 5.6% of a Vr at ff against 5% (7.0% on the
-agreement bench's input at the window's end). The comparator's late
+scale. The flip leaves up to 5.6% of a Vr at ff against 5% (7.1% in the
+agreement bench's transistor run at ff, whose residue before the flip is
+larger, read by the conversion bench's measurement). The comparator's late
 decision on an OUT within a few millivolts of VCM, which the check at
 10 ns read once at ss before, was seen once in the typical run without
 mismatch, which no row judges, and in none of the nine mismatch samples.
@@ -959,5 +1016,7 @@ tt and ff hold together only with 40 to 55% more OTA current, about 600 uW
 for the channel against 500 (design failures, note 2.13). The OTA stays as
 drawn, and the two-way benches wait for a cut that meets them.
 
-A conversion costs more than the 90 s of one core budgeted, and the
-per-column logic is 502 transistors against a budget of 400.
+A conversion costs more than the 90 s of one core budgeted (130.3 s
+alone on this machine), the sign-off CI 219.3 CPU-minutes against 200
+(CI run of commit 25aa442), and the per-column logic is 502 transistors
+against a budget of 400.

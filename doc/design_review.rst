@@ -389,8 +389,8 @@ unless a row names another run.
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 0.5 to 5.5% of a Vr against 5 (CI run of commit
-       498b073); open. A dead flip gives more than 100% and -8/9 count of
+     - ``flip_error`` 0.16 to 5.59% of a Vr against 5 (CI run of commit
+       25aa442); open, attempts in design failures, note 2.14. A dead flip gives more than 100% and -8/9 count of
        analog error (``tests/test_ideal.py``).
    * - S2
      - FLIP is a level in the sequencer RTL; the conversion, power and
@@ -457,9 +457,9 @@ unless a row names another run.
      - Row ``power_counter`` met at tt; the recorded all-transistor run is
        in R11.
    * - P1
-     - ``col_settle`` 0.57 to 1.05% of 0.8 V against 0.05 (worst ss sample
+     - ``col_settle`` 0.56 to 1.05% of 0.8 V against 0.05 (worst ss sample
        2); 4.0% at tt and 20 MHz, where the conversion holds 2 counts (CI
-       run of commit 498b073). Open.
+       run of commit 25aa442). Open.
    * - R23
      - Cause confirmed on the schematic at tt (design failures, note
        2.11); a second cut met both directions at tt and ff but not at ss
@@ -481,9 +481,9 @@ unless a row names another run.
        five pins in every cycle, 0 mismatches in every conversion run (CI
        run of commit 25aa442): met.
    * - R27
-     - ``analog_error_counts`` 0.24 to 0.30 at tt, 0.40 to 0.45 at ss and
-       0.28 to 0.35 at ff over the mismatch samples, 2.79 at tt and 20 MHz
-       (CI run of commit 498b073); ``make test`` passes its known-answer
+     - ``analog_error_counts`` 0.24 to 0.29 at tt, 0.41 to 0.45 at ss and
+       0.25 to 0.32 at ff over the mismatch samples, 2.78 at tt and 20 MHz
+       (CI run of commit 25aa442); ``make test`` passes its known-answer
        tests.
    * - R28
      - The three delay cells of the delayed enable are kept (dont_touch,
@@ -491,7 +491,7 @@ unless a row names another run.
        ``flow_delay_cells`` 3 (CI run of commit 25aa442): met.
    * - R29
      - Decision 0.83 to 2.89 ns (ss) on the bias block's current, no wrong
-       decision (CI run of commit 498b073): met.
+       decision (CI run of commit 25aa442): met.
    * - R30
      - Branch currents planned from measured figures at ss (design
        failures, note 2.13): tail 77.8 uA, sinks 54.8 and branches 15.9 uA

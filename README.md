@@ -53,16 +53,23 @@ a reset level of 1.05 V.
 ## Results
 
 The channel converts every input to its ideal count at tt, ss and ff with
-three mismatch samples each, and the counter equals the decisions that
-the DAC applied in every run. Settling, gain, phase margin, noise,
-start-up and power are met at every corner they name, with the OTA, the
-comparator and the capacitor array simulated from their extracted layouts
-and the switch network, bias and logic from the schematic. It is not
-signed off yet. The design's own rows on the flip, the column's settling
-and one late comparator decision are open. The settling, gain and loop
-benches do not yet show every configuration that occurs (the falling
-step, the swing plus 15 mV, HOLD floating), and the OTA misses there (see
-`signoff/pending`). The model, the sequencer and the flow are not built.
+three mismatch samples each; the counter equals the decisions that the
+DAC applied, and the channel's pins carry the sequencer RTL's levels, in
+every run. Settling, gain, phase margin, noise, start-up and power are met
+at every corner they name, with the OTA, the comparator and the capacitor
+array simulated from their extracted layouts and the switch network, bias
+and logic from the schematic. The real-number model reads an INL of at
+most 0.36 LSB over the 10-bit conversion and agrees with the transistors
+within one count at every corner; the logic bench around it, the reset
+test and the stock OpenROAD flow of the column logic and the sequencer
+meet their rows, and the four planted faults are caught. It is not signed
+off yet. The design's own rows on the flip and the column's settling are
+open, and so are the OTA's rows at the 1.62 V, 85 C crossings. The
+settling, gain and loop benches do not yet show every configuration that
+occurs (the falling step, the swing plus 15 mV, HOLD floating), and the
+OTA misses there; a second cut of the OTA met them at tt and ff but not at
+ss, and with the constant-gm bias it needs about 40 to 55% more current
+than 500 uW allows (design failures, note 2.13; see `signoff/pending`).
 Each drawn block is signed off alone by its own configuration
 (`signoff/ota.toml`, `signoff/comparator.toml`, `signoff/intcap.toml`:
 DRC in KLayout and Magic, LVS, one row on the extracted netlist).
@@ -71,15 +78,16 @@ The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
 signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
-498b073, with the OTA, comparator and capacitor array extracted. "sample
+25aa442, with the OTA, comparator and capacitor array extracted. "sample
 N" is a fixed-seed mismatch run. Noise is an estimate
 from `.noise`, since ngspice has no periodic noise analysis. "On the
 schematic" in the status column means that some blocks stay schematic.
 The conversion runs also print the analog error in counts,
 D - N (x_R - x_S)/Vr - V_S/(a Vr), which shows the margin that the
-integer rows hide: its worst over the five inputs was 0.24 to 0.30 count
-at tt, 0.40 to 0.45 at ss and 0.28 to 0.35 at ff over the mismatch
-samples, and 2.79 at tt and 20 MHz, in the same run.
+integer rows hide: its worst over the five inputs was 0.24 to 0.29 count
+at tt, 0.41 to 0.45 at ss and 0.25 to 0.32 at ff over the mismatch
+samples, 0.30 in the typical run and 2.78 at tt and 20 MHz, in the same
+run.
 
 <!-- table from doc/tables.py -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -87,31 +95,32 @@ samples, and 2.79 at tt and 20 MHz, in the same run.
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 0 | count | tt | 0 | 0 | met on the schematic |
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
-| residual offset after CDS, no trim, reported | no limit | 707.99 | uV | tt | 707.99 | 707.99 | measured on the schematic (stretch) |
-| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.5 | uW | tt | 345.5 | 345.5 | met on the schematic |
+| residual offset after CDS, no trim, reported | no limit | 754.79 | uV | tt | 754.79 | 754.79 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.44 | uW | tt | 345.44 | 345.44 | met on the schematic |
 | integrator settling to 0.1% of its largest step | at most 40 | 38.506 | ns | tt | 35.115 | 38.506 | met on the schematic |
 | OTA DC gain, least over the integrator output swing | at least 66 | 66.158 | dB | ff | 66.158 | 69.09 | met on the schematic |
 | OTA phase margin in the integrating configuration | at least 60 | 61.055 | deg | ff | 61.055 | 72.341 | met on the schematic |
 | input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.212 | uV | ff temp=85 | 50.718 | 56.212 | met on the schematic |
 | constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94851 | us | ss | 0.75849 | 0.94851 | met on the schematic |
-| model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 |  | LSB |  |  |  | not measured |
-| model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 |  | count |  |  |  | not measured |
-| self-checking logic bench around the model, failed checks | at most 0 |  | count |  |  |  | not measured |
-| self-checking logic bench around the model, conversions checked | at least 16 |  | count |  |  |  | not measured |
+| model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 | 0.356 | LSB | ff | 0.0626 | 0.356 | met on the schematic |
+| model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 | 1 | count | ff | 0 | 1 | met on the schematic |
+| self-checking logic bench around the model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
+| self-checking logic bench around the model, conversions checked | at least 16 | 19 | count | tt | 19 | 19 | met |
 | Icarus reset test, outputs unknown after reset | at most 0 | 0 | count | tt | 0 | 0 | met |
-| stock OpenROAD flow, routing violations | at most 0 |  | count |  |  |  | not measured |
-| worst setup slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5096 | % | ff sample 2 | 0.54071 | 5.5096 | missed on the schematic |
+| stock OpenROAD flow, routing violations | at most 0 | 0 | count | tt | 0 | 0 | met |
+| worst setup slack at slow and fast corners with a 5% derate | at least 0 | 0.3495 | ns | tt | 0.3495 | 0.3495 | met |
+| worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.2477 | ns | tt | 0.2477 | 0.2477 | met |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5911 | % | ff sample 2 | 0.1557 | 5.5911 | missed on the schematic |
 | count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| cycles times pins (CLR, RST, UP, EN, FLIP) whose level differs from the sequencer RTL's log | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | edges of DEC within 1 ns of phi2e high | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 1 | count | ss sample 2 | 0 | 1 | missed on the schematic |
-| least OUT at the end of an enabled phi2 | at least 0.475 | 0.47646 | V | ss sample 3 | 0.47646 | 0.48483 | met on the schematic |
-| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90368 | V | ff sample 3 | 0.90143 | 0.90368 | met on the schematic |
+| DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.47795 | V | ss sample 2 | 0.47795 | 0.48331 | met on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90496 | V | ss sample 1 | 0.89893 | 0.90496 | met on the schematic |
 | least unloaded column level of the inputs | at least 0.25 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
 | greatest unloaded column level of the inputs | at most 1.05 | 1.05 | V | tt sample 1 | 1.05 | 1.05 | met on the schematic |
 | phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.85611 | ratio | ss temp=85 | 0.85611 | 0.97659 | met on the schematic |
-| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0487 | % | ss sample 2 | 0.56971 | 1.0487 | missed on the schematic |
+| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0479 | % | ss sample 2 | 0.5643 | 1.0479 | missed on the schematic |
 | comparator decision on 1 mV after the strobe | at most 5 | 2.8786 | ns | ss | 0.828 | 2.8786 | met on the schematic |
 | wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | least non-overlap gap between phi1 and phi2 | at least 1 | 1.194 | ns | ff sample 2 | 1.194 | 2.239 | met on the schematic |
@@ -120,6 +129,10 @@ samples, and 2.79 at tt and 20 MHz, in the same run.
 | transistor counter after the first inversion, end of the gap | at least -65, at most -65 | -65 | count | tt sample 1 | -65 | -65 | met on the schematic |
 | transistor counter after the second inversion, 64 - 33 | at least 31, at most 31 | 31 | count | tt sample 1 | 31 | 31 | met on the schematic |
 | \|transistor count - applied decisions\|, power bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
+| OTA DC gain, least over the integrator output swing, 1.62 V and 85 C | at least 66 | 55.431 | dB | ff temp=85 vdd=1.62 | 55.431 | 64.694 | missed on the schematic |
+| OTA phase margin, least of the loop configurations, 1.62 V and 85 C | at least 60 | 59.315 | deg | ff temp=85 vdd=1.62 | 59.315 | 68.485 | missed on the schematic |
+| integrator settling to 0.1% of its largest step, 1.62 V and 85 C | at most 40 | 45.597 | ns | ss temp=85 vdd=1.62 | 38.107 | 45.597 | missed on the schematic |
+| delay cells of the delayed enable kept in the routed netlist | at least 3, at most 3 | 3 | count | tt | 3 | 3 | met |
 <!-- end of table -->
 
 Rows not met, and the parts not built yet, are listed with their reasons in
@@ -165,41 +178,36 @@ to the comparator's decision.
 The phase generator's two delays are RC stages, one poly resistor charging
 one MIM capacitor into one inverter each, in place of a chain of twelve kit
 delay cells and inverters whose slow internal nodes set the time step after
-every CLK edge (design failures, note 1.13). Run side by side on this
-machine (`signoff sim` of `conversion` with one input at tt, the OTA,
-comparator and array extracted, the rest schematic), one 64+64 conversion at tt took 210 s of analysis against 350 s
-on commit da96488 (258 against 405 s in another pair), and one 8+8
-conversion 40 s against 70 s, where ideally delayed pulses in place of the
-two delays (a measurement only) gave 33 s.
+every CLK edge (design failures, note 1.13): one 64+64 conversion at tt
+took 210 s of analysis against 350 s with the kit cells, side by side on
+this machine. ngspice's own count of an 8+8 conversion then put 72% of the
+analysis in evaluating the devices, so the conversion and counter decks
+run with device bypass: 18.3 and 19.5 s against 22.6 and 27.3 s for 8+8
+cycles side by side, with the same time points (note 3.15).
 
 This machine is slower than the one that the budgets were set on. On it,
-idle, a single conversion by the first command below took 141.6, 197.3
-and 200.8 s of analysis in three runs (count 0, ideal 0), and the same
-conversion on commit da96488 263.7 and 264.9 s in two, where the earlier
-machine measured 160.5 to 203.0 s for that deck. The saving is larger on
-a busy machine, where the kit cells' many short steps cost more. Over the
-ten 10 MHz conversion runs of the sign-off run above a conversion cost
-180 to 217 s (`cpu_s_per_conversion`, ngspice's
-analysis time over its five conversions, four runs sharing the 8-core
-machine). The budget of 90 s a conversion on an idle machine is therefore
-not met, and is listed with its attempts in `signoff/pending`. The
-conversion deck holds 132 MOS in the analog blocks as simulated (the
-merged OTA and comparator with their dummies), 48 MOS, 2 resistors and 2
-MIM capacitors in the phase generator and 44 MOS in the column front; the
-counter's 458 run in the replay. The all-transistor conversion (`make
+idle, a single conversion by the first command below took 130.3 s of
+analysis (count 0, ideal 0), against 141.6 to 200.8 s before device
+bypass and 263.7 s with the kit delay cells. Over the ten 10 MHz
+conversion runs of the sign-off run above a conversion cost 116 to 154 s
+(`cpu_s_per_conversion`, ngspice's analysis time over its five
+conversions, four runs sharing the 8-core machine), against 180 to 217 s
+in the run of commit 498b073. The budget of 90 s a conversion on an idle
+machine is still not met, and is listed with its attempts in
+`signoff/pending`. The all-transistor conversion (`make
 conversion-transistors`, ff, gear with `trtol=1`) took 1327 s a
 conversion in an earlier design.
 
-The whole `.ci/run` of commit 498b073 took 4160 s of wall time and 256.9
+The whole `.ci/run` of commit 25aa442 took 3564 s of wall time and 219.3
 CPU-minutes (user plus system, printed at its end) on this 8-core
 machine, with `signoff run` on four cores. The eleven conversion runs
-took 182 CPU-minutes of it, `logic_check` 41 and the `power` bench 7.4.
-The run of commit 313b57a on the earlier machine took 230.4 CPU-minutes,
-of which the conversions took the same 182 and `logic_check`, whose
-circuit has not changed, 22: under CI's load this machine runs the same
-circuit about 1.85 times slower. The total is over the 200 CPU-minutes
-that a two-hour CI on a 2-core machine allows, and is listed in
-`signoff/pending`.
+took 123.3 CPU-minutes of it (182 in the run of commit 498b073),
+`logic_check` 27.9 (41), the `power` bench 5.7, the `agreement` bench,
+with three transistor conversions a corner, 21.5, the `model` bench
+3.3 and the `flow` bench about 6. The run of commit 3827e72, the same but for the
+agreement bench, took 191.4 CPU-minutes and 3151 s. With the agreement
+bench the total is over the 200 CPU-minutes that a two-hour CI on a
+2-core machine allows, and is listed in `signoff/pending`.
 
 ## Fresh machine
 
