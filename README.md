@@ -186,8 +186,8 @@ run with device bypass: 18.3 and 19.5 s against 22.6 and 27.3 s for 8+8
 cycles side by side, with the same time points (note 3.15).
 
 This machine is slower than the one that the budgets were set on. On it,
-idle, a single conversion by the first command below took 130.3 s of
-analysis (count 0, ideal 0), against 141.6 to 200.8 s before device
+idle, the deck of the first command below (one conversion), rerun alone
+in ngspice, took 130.3 s of analysis (count 0, ideal 0), against 141.6 to 200.8 s before device
 bypass and 263.7 s with the kit delay cells. Over the ten 10 MHz
 conversion runs of the sign-off run above a conversion cost 116 to 154 s
 (`cpu_s_per_conversion`, ngspice's analysis time over its five
@@ -204,8 +204,8 @@ machine, with `signoff run` on four cores. The eleven conversion runs
 took 123.3 CPU-minutes of it (182 in the run of commit 498b073),
 `logic_check` 27.9 (41), the `power` bench 5.7, the `agreement` bench,
 with three transistor conversions a corner, 21.5, the `model` bench
-3.3 and the `flow` bench about 6. The run of commit 3827e72, the same but for the
-agreement bench, took 191.4 CPU-minutes and 3151 s. With the agreement
+3.3 and the `flow` bench about 6. The run of commit 3827e72, before the agreement bench,
+took 191.4 CPU-minutes and 3151 s. With the agreement
 bench the total is over the 200 CPU-minutes that a two-hour CI on a
 2-core machine allows, and is listed in `signoff/pending`.
 
@@ -220,7 +220,7 @@ signed off; SIGNOFF OPEN means that every failure is listed in
 
 Run one 64+64 conversion at typical, 10 MHz, equal reset and signal
 levels of 1.05 V, and print its count and the ideal count (`count_1`,
-`ideal_1`; about 3.5 minutes on this machine, idle):
+`ideal_1`; about 2.5 minutes on this machine, idle):
 
     make && signoff sim signoff/ourcolsd.toml conversion --corner tt --samples 0 --at fclk=1e7 --at inputs=1
 
