@@ -153,6 +153,46 @@ unless a note names the sign-off run inside ``.ci/run``.
    pair gets more gate drive. Fix: the bench takes its bias from the
    ``bias`` block, its OTA output held at the OTA diode's level.
 
+1.17 Bench pixel lost its level with the sequencer's TX pulse
+   With the conversion deck's levels first written from the sequencer RTL,
+   the equal-level input counted 13 against an ideal of 0 at tt, with the
+   counter equal to the applied decisions (``signoff sim`` of
+   ``conversion`` at tt, one input, schematic switches, OTA, comparator and
+   array extracted). Cause: the bench pixel stands for the photodiode's
+   charge by a DC level that its transfer gate holds on FD through the
+   signal phase; the RTL's TX is a two-cycle pulse, so FD floated once it
+   fell and the column left the replica's level. Fix: the bench pixel's
+   transfer gate rises with the sequencer's TX and stays up to the next
+   clear (``ourcolsd/sequence.py``), and every count then equalled its
+   ideal, with no pin off the RTL's log.
+
+1.18 Model bench figures read empty or from the wrong step
+   ngspice's control language has no min() or max(), so the OTA clip
+   figures printed empty, and ``if $step = up`` does not compare strings,
+   so both settling steps measured the falling one. Fix: vecmin and
+   vecmax, and each step's control block written from Python, with each
+   measured time reset first, since a failed measure keeps its old value.
+
+1.19 Model's reset sample took the signal level
+   The INL bench moved COL to the signal level right after the last reset
+   cycle's clock edge, so that cycle's phi1 sample took the signal level:
+   the counts stayed right but the residue was off by a dV. The test of
+   the model against the ideal count found it. Fix: COL moves once the gap
+   has begun.
+
+1.20 Planted capacitor-ratio slip could not move the model
+   A ratio slip in the schematic of the capacitor array moved no model
+   figure: the benches simulate the drawn array's extraction, and a or
+   Cr/Cs only scale the transfer, which leaves the INL. Fix: the model's
+   planted fault is the DAC switch to VREFP at a tenth of its width, which
+   slows the falling step that the model reads (model INL 3.39 LSB at tt
+   and 106 at ss in runs of a patched copy; not caught at ff, 0.095).
+
+1.21 Agreement deck writer joined its lines
+   The pattern that replaced a line of the conversion deck, ending in
+   \s*$, swallowed the blank line after it. Fix: [ \t]*$; the simulation
+   was not affected.
+
 2 Circuits
 ==========
 

@@ -60,7 +60,8 @@ at every corner they name, with the OTA, the comparator and the capacitor
 array simulated from their extracted layouts and the switch network, bias
 and logic from the schematic. The real-number model reads an INL of at
 most 0.36 LSB over the 10-bit conversion and agrees with the transistors
-within one count at every corner; the logic bench around it, the reset
+within one count at every corner (CI run of commit 25aa442, model
+parameters from block runs on the extracted OTA, comparator and array); the logic bench around it, the reset
 test and the stock OpenROAD flow of the column logic and the sequencer
 meet their rows, and the four planted faults are caught. It is not signed
 off yet. The design's own rows on the flip and the column's settling are
@@ -183,7 +184,9 @@ took 210 s of analysis against 350 s with the kit cells, side by side on
 this machine. ngspice's own count of an 8+8 conversion then put 72% of the
 analysis in evaluating the devices, so the conversion and counter decks
 run with device bypass: 18.3 and 19.5 s against 22.6 and 27.3 s for 8+8
-cycles side by side, with the same time points (note 3.15).
+cycles side by side, with the same time points (copies of one tt run of
+`conversion`, OTA, comparator and array extracted, the rest schematic;
+note 3.15).
 
 This machine is slower than the one that the budgets were set on. On it,
 idle, the deck of the first command below (one conversion), rerun alone
