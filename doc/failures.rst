@@ -436,6 +436,39 @@ unless a note names the sign-off run inside ``.ci/run``.
    and ``ota_loop`` at tt, ss and ff on the changed switches). Not kept;
    the flip's charge wants cancelling without narrowing the loop's TGs.
 
+2.15 Threshold-referenced bias, slew pull-down and the floating hold's lag
+   Three more attempts on the second cut of note 2.12, on copies of the
+   two-way settling deck and the four-configuration loop deck with the
+   sign-off's ngspice setting (tt, ss, ff and ss, ff, tt at 1.62 V, 85 C).
+   (g) The bias as a threshold reference, I = Vgs/R (an NMOS sensing its
+   own Vgs across 355 um of res_high_po_0p35, a follower and a PMOS
+   mirror), set for the tt current of the constant-gm bias: OTA current
+   187, 189 and 241 uA at tt, ss and ff, and 133 and 178 uA at ss and ff
+   at 1.62 V, 85 C (constant-gm: 215, 160, 300, 205, 271); phi2 crossing
+   45.2, 36.9, 44.6, 32.2 and 41.3 MHz (constant-gm: 45.6, 32.4, 54.1,
+   36.3, 49.4). The spread narrows from 1.67 to 1.40 but its slow end
+   moves to 85 C, and the settling bench read 445 to 483 ns at every
+   point: its start-up, adapted from the constant-gm one, did not start
+   the reference within the bench's window. Both references divide by a resistor,
+   so 1/RC spreads 0.79 to 1.27 whichever is used; an equal crossing at
+   every row's point wants 1.32 to 1.39 times the tt current on the slow
+   process at either temperature and 1.05 to 1.10 on the fast one, a
+   current that rises on slow devices, which neither reference gives.
+   (h) The floating hold's phase, read at 100 MHz at tt, each stand-in a
+   measurement only: the loop lags 28.1 deg beyond an integrator. The
+   input cascodes' node holds 4.2 deg (without them 60.2 deg of margin,
+   but 6 to 8 dB of gain lost), the load cascode node 5.9, the Cf
+   switches 2.7, half-width loads 1.4, the sinks' fold junctions 1.2; no
+   pole holds much more than a fifth of it. Input cascodes narrower or shorter
+   (40 um at l = 0.35 or 0.5, 80 um at l = 0.35): +0.9 to +2.5 deg at tt,
+   0.4 to 1.2 dB less gain at ff, and at 40 um, l = 0.5 the ss crossing
+   falls to 28.5 MHz.
+   (i) A falling-slew pull-down, an lvt NMOS from OUT to VSS on fold_left
+   (4 or 12 um): ss falling step 51.7 and 50.9 ns against 49.6, so the
+   ss step is not slew-bound; the 12 um device costs 1.5 dB at ff.
+   Open, as note 2.13: the OTA stays as drawn and the two-way benches
+   wait for it.
+
 3 Logic
 =======
 
