@@ -436,8 +436,8 @@ unless a note names the sign-off run inside ``.ci/run``.
    and ``ota_loop`` at tt, ss and ff on the changed switches). Not kept;
    the flip's charge wants cancelling without narrowing the loop's TGs.
 
-2.15 Threshold-referenced bias, slew pull-down and the floating hold's lag
-   Three more attempts on the second cut of note 2.12, on copies of the
+2.15 Threshold-referenced bias, slew pull-down, switched OTA current
+   Four more attempts on the second cut of note 2.12, on copies of the
    two-way settling deck and the four-configuration loop deck with the
    sign-off's ngspice setting (tt, ss, ff and ss, ff, tt at 1.62 V, 85 C).
    (g) The bias as a threshold reference, I = Vgs/R (an NMOS sensing its
@@ -466,6 +466,27 @@ unless a note names the sign-off run inside ``.ci/run``.
    (i) A falling-slew pull-down, an lvt NMOS from OUT to VSS on fold_left
    (4 or 12 um): ss falling step 51.7 and 50.9 ns against 49.6, so the
    ss step is not slew-bound; the 12 um device costs 1.5 dB at ff.
+   (j) The OTA's current switched with the phase: two thirds of the tail
+   (144 of 182 uA) and of each sink (72 of 111 uA) on only while the
+   top plates are on VG (phi2e and EN, the switch network's VGON), each
+   through a series switch on its drain side, the cascode branches at
+   20 uA in both states. Loop deck at tt, ss and ff and ss, ff, tt at
+   1.62 V, 85 C: phi2 margin 62.2 to 75.5 deg with its crossing at 43.5
+   MHz at ss and 68.1 at ff, and the floating hold, held and reset
+   configurations at 73.8 to 85.7 deg, since the hold loops now run on a
+   third of the tail; gain over the swing as the second cut (64.1 dB
+   least, at ff); OTA current 273 uA with the state pin high and 132 uA
+   with it low at tt (gain deck), so about 196 uA over a cycle at a
+   45% duty, against 215. The settling bench then
+   read 80 to 241 ns: each switching kicks the sink bias line (45 mV at
+   ff, the switched sinks' gate charge), which recovers over about 200
+   ns; a 20 pF bypass on each bias line left a 0.4 mV creep over 250 ns
+   at ff against the 0.29 mV band. A switched source instead of a drain
+   switch kicked the line through the sinks' gate-source capacitance and
+   starved the OTA for about 100 ns. Open: bias lines that the switched
+   halves do not kick (their own lines, or cancelling charge), and a
+   settling bench that runs the phases at the modulator clock, since
+   its long phi2 reads the bias lines' slow return as settling.
    Open, as note 2.13: the OTA stays as drawn and the two-way benches
    wait for it.
 
