@@ -640,6 +640,38 @@ unless a note names the sign-off run inside ``.ci/run``.
    the offset from 34 to 53 uV. Kept in the conversion and logic_check
    decks; the budgets stay open (pending list).
 
+   Where the time goes, on 8+8 cycles at tt with one input (commit
+   87e9961, rusage all): 24.2 s of analysis, 15.6 s of it loading the
+   devices, 4.6 s factoring, 1.4 s solving and 0.7 s in the truncation
+   error, for 26.7k iterations over 3937 accepted and 1374 rejected
+   points. Every rejection is the truncation error's: limits of 20 and 50
+   iterations gave the same counts. A clocked cycle takes 138 to 173
+   points whether EN is high or not, about 110 of them in the 6 ns after
+   the two clock edges, where the phases, the switch drivers, the
+   comparator, the decision latch and the hold latch switch one after
+   another; an unclocked warm-up cycle takes 20. Loading costs about
+   2.4 us a transistor an iteration over 238 transistors, and no block
+   sets the points: an ideal OTA, a behavioural comparator or an ideal
+   pixel in place of the block (measurements only) gave 25.2k, 28.0k and
+   26.8k iterations, the schematic comparator or OTA in place of the
+   extracted one 27.3k and 27.0k. A behavioural clock with the pulse
+   source's shape but none of its breakpoints took 20.1k, and stepped
+   over edges: phi2e fell 1 ns early and the decisions changed. A 20 ns
+   largest step in place of 5 ns saved 3%.
+
+   The truncation-error factor (trtol, 7 by default) cuts the iterations
+   to 24.3k, 22.0k and 16.7k at 10, 14 and 20, but the figures move with
+   it. On full five-input runs at tt, and at ff and ss with the mismatch
+   of sample 1, three runs sharing the machine, the counts, decision
+   checks and pin checks stayed; at 14 (122.5, 104.9 and 119.9 s a
+   conversion against 177.9, 154.6 and 155.9) the residues moved by
+   0.2 mV at tt, 2.5 mV at ff and 12 mV at ss, where the offset went from
+   55 to -4 uV; at 20 (108.5, 103.8 and 110.7 s) by 3, 4 and 22 mV, and
+   ff compared 664 decisions against 669. The default is not converged
+   either: one tt input at trtol 1 gave residues of 0.1932 and -0.2039 V
+   against 0.1989 and -0.2099 V, and an offset of 729 against 755 uV, at
+   270 against 146 s. The deck keeps default gear.
+
 4 Layout
 ========
 
