@@ -1013,8 +1013,17 @@ missed the gain and the floating hold's margin; with the constant-gm bias
 the phi2 loop's crossing spreads from 0.71 to 1.19 times its typical value
 over the corners, and settling at ss and 60 degrees with HOLD floating at
 tt and ff hold together only with 40 to 55% more OTA current, about 600 uW
-for the channel against 500 (design failures, note 2.13). The OTA stays as
-drawn, and the two-way benches wait for a cut that meets them.
+for the channel against 500 (design failures, note 2.13). A threshold-
+referenced bias narrowed that spread to 1.40 but moved its slow end to
+85 C. Switching two thirds of the tail and sink current on only while the
+top plates are on VG gave 62.2 to 75.5 degrees in phi2 and 73.8 to 85.7 in
+the other three configurations at every point, with the phi2 crossing at
+43.5 MHz at ss and about 196 uA of OTA current over a cycle at tt against
+215; but each switching kicks the sink bias line by about 45 mV at ff,
+which recovers over some 200 ns, so the settling bench read 80 to 241 ns
+(design failures, note 2.15; schematic, copies of the loop, gain and
+two-way settling decks). The OTA stays as drawn, and the two-way benches
+wait for a cut that meets them.
 
 A conversion costs more than the 90 s of one core budgeted (130.3 s
 alone on this machine), the sign-off CI 219.3 CPU-minutes against 200

@@ -464,8 +464,11 @@ unless a row names another run.
      - Cause confirmed on the schematic at tt (design failures, note
        2.11); a second cut met both directions at tt and ff but not at ss
        (49.6 ns), where the phi2 loop crosses at 32 MHz; out of reach with
-       the constant-gm bias inside 500 uW (note 2.13). The bench change
-       waits for an OTA that meets it. Open (``settling-falling``).
+       the constant-gm bias inside 500 uW (note 2.13); a threshold-
+       referenced bias, a falling-slew pull-down and the OTA's current
+       switched with the phase did not meet it either (note 2.15). The
+       bench change waits for an OTA that meets it. Open
+       (``settling-falling``).
    * - R24
      - The crossings are rows of the configuration
        (``ota_gain_crossed``: 55.4 dB at ff, 1.62 V, 85 C). Open
@@ -474,7 +477,10 @@ unless a row names another run.
      - Open (``hold-floating-margin``): the floating hold crosses 2.5 to
        2.9 times higher than phi2, so 60 deg at tt and ff and settling at ss
        need 40 to 55% more OTA current with this bias (design failures,
-       note 2.13); ``ota_loop_crossed`` 59.3 deg at ff, 1.62 V, 85 C.
+       note 2.13); ``ota_loop_crossed`` 59.3 deg at ff, 1.62 V, 85 C. With
+       the OTA's current switched with the phase the floating hold had
+       73.8 deg or more at every point on the schematic, but that cut
+       missed settling (note 2.15).
    * - R26
      - Built: ``make sequence`` runs the sequencer RTL in Icarus and writes
        PWL sources at cycle numbers times {tcyc}; the post step checks the

@@ -71,6 +71,10 @@ occurs (the falling step, the swing plus 15 mV, HOLD floating), and the
 OTA misses there; a second cut of the OTA met them at tt and ff but not at
 ss, and with the constant-gm bias it needs about 40 to 55% more current
 than 500 uW allows (design failures, note 2.13; see `signoff/pending`).
+Switching two thirds of the OTA's current on only while the top plates
+are on VG met every loop configuration on the schematic at less average
+current, but each switching kicks the OTA's bias lines, which then
+recover too slowly for the settling row (design failures, note 2.15).
 Each drawn block is signed off alone by its own configuration
 (`signoff/ota.toml`, `signoff/comparator.toml`, `signoff/intcap.toml`:
 DRC in KLayout and Magic, LVS, one row on the extracted netlist).
