@@ -1020,7 +1020,7 @@ top plates are on VG gave 62.2 to 75.5 degrees in phi2 and 73.8 to 85.7 in
 the other three configurations at every point, with the phi2 crossing at
 43.5 MHz at ss and about 196 uA of OTA current over a cycle at tt against
 215; but each switching kicks the sink bias line by about 45 mV at ff,
-which recovers over some 200 ns, so the settling bench read 80 to 241 ns
+which recovers over some 200 ns, so the settling bench read 78 to 135 ns
 (design failures, note 2.15; schematic, copies of the loop, gain and
 two-way settling decks). The OTA stays as drawn, and the two-way benches
 wait for a cut that meets them.

@@ -478,9 +478,10 @@ unless a note names the sign-off run inside ``.ci/run``.
    least, at ff); OTA current 273 uA with the state pin high and 132 uA
    with it low at tt (gain deck), so about 196 uA over a cycle at a
    45% duty, against 215. The settling bench then
-   read 80 to 241 ns: each switching kicks the sink bias line (45 mV at
-   ff, the switched sinks' gate charge), which recovers over about 200
-   ns; a 20 pF bypass on each bias line left a 0.4 mV creep over 250 ns
+   read 78 to 135 ns in the worse direction at the six points: each
+   switching kicks the sink bias line (45 mV at ff, the switched sinks'
+   gate charge), which recovers over about 200 ns; with a 20 pF bypass
+   on each bias line it read 28 to 241 ns, a 0.4 mV creep over 250 ns
    at ff against the 0.29 mV band. A switched source instead of a drain
    switch kicked the line through the sinks' gate-source capacitance and
    starved the OTA for about 100 ns. Open: bias lines that the switched
