@@ -52,6 +52,10 @@ XLOG vddd 0 clr en cmp phi1 phi2 dec dacp dacn d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10
 * Run
 * ============================================================================
 
+* The phases and the column logic are kit cells, which ring under the
+* trapezoidal rule (design failures, note 3.6), so the deck integrates by
+* gear as the conversion deck does.
+.option klu method=gear
 .save v(out) v(phi1) v(phi2) v(vddd)
 .tran 1n {twarm+2.9*tcyc}
 

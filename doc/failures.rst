@@ -193,6 +193,17 @@ unless a note names the sign-off run inside ``.ci/run``.
    \s*$, swallowed the blank line after it. Fix: [ \t]*$; the simulation
    was not affected.
 
+1.22 Settling deck integrated kit logic by the trapezoidal rule
+   The settling deck holds the phase generator and the column logic as
+   kit cells but ran the default trapezoidal rule, against the rule of
+   note 3.6. It showed on a switched-current OTA cut (note 2.15): OUT
+   carried a 7.5 ns ripple of about 0.1 mV, half the 0.1% band, and the
+   deck read 42.9 and 48.9 ns at tt where gear read 29.7 and 29.3. Fix:
+   gear in the settling deck. On the OTA as drawn (signoff sim, schematic
+   switches, bias and logic) it reads 37.9, 37.8 and 35.2 ns at tt, ss
+   and ff and 45.4 ns at ss, 1.62 V, 85 C, against 38.5, 38.0, 35.1 and
+   45.6 under the trapezoidal rule (CI run of commit 25aa442).
+
 2 Circuits
 ==========
 
@@ -437,7 +448,7 @@ unless a note names the sign-off run inside ``.ci/run``.
    the flip's charge wants cancelling without narrowing the loop's TGs.
 
 2.15 Threshold-referenced bias, slew pull-down, switched OTA current
-   Four more attempts on the second cut of note 2.12, on copies of the
+   Five more attempts on the second cut of note 2.12, on copies of the
    two-way settling deck and the four-configuration loop deck with the
    sign-off's ngspice setting (tt, ss, ff and ss, ff, tt at 1.62 V, 85 C).
    (g) The bias as a threshold reference, I = Vgs/R (an NMOS sensing its
@@ -488,6 +499,25 @@ unless a note names the sign-off run inside ``.ci/run``.
    halves do not kick (their own lines, or cancelling charge), and a
    settling bench that runs the phases at the modulator clock, since
    its long phi2 reads the bias lines' slow return as settling.
+   (k) The switched sinks on a gate line of their own (a 10 uA diode off
+   IBIAS, matched to bias_n), the switched tail left on IBIAS, and on
+   each line an MOS capacitor driven in antiphase (the switch state's
+   complement on its channel) at 0.28 of the switched devices' gate
+   area, which takes back the channel charge that the switched devices
+   give up; a third of the area over-cancelled by about 15% at tt and
+   ff. Settling both ways under gear (note 1.22): 29.7 and 29.3 ns at tt,
+   29.5 and 38.0 at ss, 22.8 and 22.7 at ff, 24.1 to 32.4 at the three
+   1.62 V, 85 C points; on a copy clocked at 10 MHz for 30 cycles before
+   the step, against a long-held phi2 of the same history, 20.5 and 27.9
+   ns at tt and 20.4 and 19.9 at ff (ss not run). Loop margins as (j),
+   within 0.13 deg. OTA current 283.7 uA with the state pin high and
+   142.2 uA low at tt. Gain over the locked swing, 0.475 to 0.925 V:
+   67.8, 65.4 and 65.0 dB at tt, ss and ff against 66, the fold nodes'
+   headroom at the bottom of the swing as in the second cut, so this cut
+   would lose the met gain row at ss and ff. Not run: noise, start-up,
+   power, mismatch of the dummies' cancellation, the drawing. Open: the
+   gain at the bottom of the swing, then the cancellation over corners
+   and mismatch, then the OTA drawn with its new pin.
    Open, as note 2.13: the OTA stays as drawn and the two-way benches
    wait for it.
 
