@@ -506,7 +506,7 @@ unless a note names the sign-off run inside ``.ci/run``.
    area, which takes back the channel charge that the switched devices
    give up; a third of the area over-cancelled by about 15% at tt and
    ff. Settling both ways under gear (note 1.22): 29.7 and 29.3 ns at tt,
-   29.5 and 38.0 at ss, 22.8 and 22.7 at ff, 24.1 to 32.4 at the three
+   29.5 and 38.0 at ss, 22.8 and 22.7 at ff, 23.3 to 32.4 at the three
    1.62 V, 85 C points; on a copy clocked at 10 MHz for 30 cycles before
    the step, against a long-held phi2 of the same history, 20.5 and 27.9
    ns at tt and 20.4 and 19.9 at ff (ss not run). Loop margins as (j),
