@@ -448,7 +448,7 @@ unless a note names the sign-off run inside ``.ci/run``.
    the flip's charge wants cancelling without narrowing the loop's TGs.
 
 2.15 Threshold-referenced bias, slew pull-down, switched OTA current
-   Five more attempts on the second cut of note 2.12, on copies of the
+   More attempts on the second cut of note 2.12, on copies of the
    two-way settling deck and the four-configuration loop deck with the
    sign-off's ngspice setting (tt, ss, ff and ss, ff, tt at 1.62 V, 85 C).
    (g) The bias as a threshold reference, I = Vgs/R (an NMOS sensing its
@@ -515,9 +515,22 @@ unless a note names the sign-off run inside ``.ci/run``.
    67.8, 65.4 and 65.0 dB at tt, ss and ff against 66, the fold nodes'
    headroom at the bottom of the swing as in the second cut, so this cut
    would lose the met gain row at ss and ff. Not run: noise, start-up,
-   power, mismatch of the dummies' cancellation, the drawing. Open: the
-   gain at the bottom of the swing, then the cancellation over corners
-   and mismatch, then the OTA drawn with its new pin.
+   power, mismatch of the dummies' cancellation, the drawing.
+   (l) Gain of (k): the pull-down side sets it, XMC2 having 0.19 V of
+   Vds at ff and 0.475 V (gm/gds 39 there against 103 at 0.925 V), and
+   at ss the load too (XML2 at 0.24 V of Vsd). Both fold cascodes at
+   l = 1 gave 67.5 dB at ff but 55.6 deg in phi2 at ff; wider sinks,
+   a longer load, a higher or lower fold level, wider or shorter
+   cascodes gave -2.3 to +1.1 dB or cost the top of the swing. Only the
+   output-side cascode longer, XMC2 at l = 0.65 with XMC1 at 0.5, met
+   every row's limit on the schematic at the six points: least gain
+   over 0.475 to 0.925 V 69.3, 66.6 and 66.25 dB at tt, ss and ff and
+   66.4 to 67.6 at 1.62 V, 85 C; phi2 margin 60.6 deg least (ff, 1.62 V,
+   85 C), hold configurations 73.0 deg or more; settling within 38.3 ns
+   both ways. Over 0.46 to 0.94 V it still reads 65.2 dB at ff. Best
+   cut so far; not yet kept: its margins are thin (0.25 dB, 0.6 deg,
+   1.7 ns), and the cancellation's check over mismatch, noise, start-up,
+   power and the drawing with the new pin are still to do.
    Open, as note 2.13: the OTA stays as drawn and the two-way benches
    wait for it.
 
