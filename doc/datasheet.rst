@@ -1022,8 +1022,14 @@ the other three configurations at every point, with the phi2 crossing at
 215; but each switching kicks the sink bias line by about 45 mV at ff,
 which recovers over some 200 ns, so the settling bench read 78 to 135 ns
 (design failures, note 2.15; schematic, copies of the loop, gain and
-two-way settling decks). The OTA stays as drawn, and the two-way benches
-wait for a cut that meets them.
+two-way settling decks). With the switched sinks on a gate line of their
+own, charge-cancelling dummies on both lines and the output-side cascode
+longer, a cut met the locked settling, gain and loop limits at the six
+points on those copies (settling 38.3 ns, gain 66.25 dB and phi2 margin
+60.6 degrees at the worst), with thin margins and still 65.2 dB at ff
+over the swing plus 15 mV; it is not yet checked over mismatch or drawn.
+The OTA stays as drawn, and the two-way benches wait for a cut that
+meets them.
 
 A conversion costs more than the 90 s of one core budgeted (130.3 s
 alone on this machine), the sign-off CI 219.3 CPU-minutes against 200

@@ -521,7 +521,7 @@ unless a note names the sign-off run inside ``.ci/run``.
    at ss the load too (XML2 at 0.24 V of Vsd). Both fold cascodes at
    l = 1 gave 67.5 dB at ff but 55.6 deg in phi2 at ff; wider sinks,
    a longer load, a higher or lower fold level, wider or shorter
-   cascodes gave -2.3 to +1.1 dB or cost the top of the swing. Only the
+   cascodes gave -2.4 to +1.1 dB or cost the top of the swing. Only the
    output-side cascode longer, XMC2 at l = 0.65 with XMC1 at 0.5, met
    every row's limit on the schematic at the six points: least gain
    over 0.475 to 0.925 V 69.3, 66.6 and 66.25 dB at tt, ss and ff and

@@ -73,8 +73,10 @@ ss, and with the constant-gm bias it needs about 40 to 55% more current
 than 500 uW allows (design failures, note 2.13; see `signoff/pending`).
 Switching two thirds of the OTA's current on only while the top plates
 are on VG met every loop configuration on the schematic at less average
-current, but each switching kicks the OTA's bias lines, which then
-recover too slowly for the settling row (design failures, note 2.15).
+current; with the switched sinks on their own gate line, cancelling
+charge on both lines and a longer output cascode, a schematic cut met
+the locked settling, gain and loop limits with thin margins, and is not
+yet drawn (design failures, note 2.15).
 Each drawn block is signed off alone by its own configuration
 (`signoff/ota.toml`, `signoff/comparator.toml`, `signoff/intcap.toml`:
 DRC in KLayout and Magic, LVS, one row on the extracted netlist).
