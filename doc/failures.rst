@@ -527,10 +527,12 @@ unless a note names the sign-off run inside ``.ci/run``.
    over 0.475 to 0.925 V 69.3, 66.6 and 66.25 dB at tt, ss and ff and
    66.4 to 67.6 at 1.62 V, 85 C; phi2 margin 60.6 deg least (ff, 1.62 V,
    85 C), hold configurations 73.0 deg or more; settling within 38.3 ns
-   both ways. Over 0.46 to 0.94 V it still reads 65.2 dB at ff. Best
+   both ways; noise 56.2, 51.1 and 58.9 uV at tt, ss and ff at 85 C
+   (an estimate from .noise, against 60). Over 0.46 to 0.94 V it still
+   reads 65.2 dB at ff. Best
    cut so far; not yet kept: its margins are thin (0.25 dB, 0.6 deg,
-   1.7 ns), and the cancellation's check over mismatch, noise, start-up,
-   power and the drawing with the new pin are still to do.
+   1.7 ns), and the cancellation's check over mismatch, start-up, power
+   and the drawing with the new pin are still to do.
    Open, as note 2.13: the OTA stays as drawn and the two-way benches
    wait for it.
 
