@@ -244,7 +244,10 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
-inside ``.ci/run`` on a clean clone of commit 25aa442. The OTA, the
+inside ``.ci/run`` on a clean clone of commit 25aa442; the table of rows
+is that of the run of commit 0bb7713, whose figures are the same but for
+the two settling rows, since the settling deck now integrates by gear
+(design failures, note 1.22). The OTA, the
 comparator and the capacitor array are simulated from their extracted
 layouts; the switch network, bias and logic from the schematic with
 junction areas, and the wiring between blocks as estimated loads, so the
@@ -323,11 +326,11 @@ more.
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 38.506
+     - 37.919
      - ns
      - tt
-     - 35.115
-     - 38.506
+     - 35.21
+     - 37.919
      - met on the schematic
    * - OTA DC gain, least over the integrator output swing
      - at least 66
@@ -595,11 +598,11 @@ more.
      - missed on the schematic
    * - integrator settling to 0.1% of its largest step, 1.62 V and 85 C
      - at most 40
-     - 45.597
+     - 45.379
      - ns
      - ss temp=85 vdd=1.62
-     - 38.107
-     - 45.597
+     - 38.202
+     - 45.379
      - missed on the schematic
    * - delay cells of the delayed enable kept in the routed netlist
      - at least 3, at most 3
@@ -713,7 +716,8 @@ noise hold at every crossing. The OTA's three crossings at 1.62 V and 85 C
 that the configuration's ``at`` key reaches are now rows of it
 (``ota_gain_crossed``, ``ota_loop_crossed``, ``settling_crossed``, at ss
 and ff), and the CI run of commit 25aa442 read the same 55.4 dB, 59.3
-degrees and 45.6 ns there (section 5); the passive crossing stays in
+degrees and 45.6 ns there, that of commit 0bb7713, with gear in the
+settling deck, 45.4 ns (section 5); the passive crossing stays in
 ``make crossed``. The misses are listed in ``signoff/pending``; the
 locked corners stay as they are.
 
@@ -1006,7 +1010,8 @@ of a Vr settles in 41 to 52 ns (the model bench reads 44.6, 41.4 and 51.5
 ns at tt, ss and ff); its gain over the swing plus 15 mV falls to 65.2 dB
 at ff; with HOLD floating its loop has 44 to 48 degrees; and at 1.62 V and
 85 C the gain falls at the top of the swing, the loop has 59.3 degrees at
-ff and settling takes 45.6 ns at ss (rows of the configuration, section 6).
+ff and settling takes 45.4 ns at ss (rows of the configuration, section 6;
+CI run of commit 0bb7713).
 A second cut of the OTA on the schematic met settling both ways at tt and
 ff and at the 1.62 V, 85 C crossings, but took 49.6 ns falling at ss and
 missed the gain and the floating hold's margin; with the constant-gm bias

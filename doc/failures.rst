@@ -202,7 +202,10 @@ unless a note names the sign-off run inside ``.ci/run``.
    gear in the settling deck. On the OTA as drawn (signoff sim, schematic
    switches, bias and logic) it reads 37.9, 37.8 and 35.2 ns at tt, ss
    and ff and 45.4 ns at ss, 1.62 V, 85 C, against 38.5, 38.0, 35.1 and
-   45.6 under the trapezoidal rule (CI run of commit 25aa442).
+   45.6 under the trapezoidal rule (CI run of commit 25aa442); the CI run
+   of commit 0bb7713 read the same under gear. The model bench writes a
+   settling deck of its own, with the same kit logic, that still runs the
+   trapezoidal rule; open.
 
 2 Circuits
 ==========

@@ -85,7 +85,10 @@ The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
 signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
-25aa442, with the OTA, comparator and capacitor array extracted. "sample
+0bb7713, with the OTA, comparator and capacitor array extracted. Its
+figures equal those of the run of commit 25aa442 that the text quotes,
+but for the two settling rows, whose deck now integrates by gear
+(design failures, note 1.22). "sample
 N" is a fixed-seed mismatch run. Noise is an estimate
 from `.noise`, since ngspice has no periodic noise analysis. "On the
 schematic" in the status column means that some blocks stay schematic.
@@ -104,7 +107,7 @@ run.
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
 | residual offset after CDS, no trim, reported | no limit | 754.79 | uV | tt | 754.79 | 754.79 | measured on the schematic (stretch) |
 | channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.44 | uW | tt | 345.44 | 345.44 | met on the schematic |
-| integrator settling to 0.1% of its largest step | at most 40 | 38.506 | ns | tt | 35.115 | 38.506 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 37.919 | ns | tt | 35.21 | 37.919 | met on the schematic |
 | OTA DC gain, least over the integrator output swing | at least 66 | 66.158 | dB | ff | 66.158 | 69.09 | met on the schematic |
 | OTA phase margin in the integrating configuration | at least 60 | 61.055 | deg | ff | 61.055 | 72.341 | met on the schematic |
 | input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.212 | uV | ff temp=85 | 50.718 | 56.212 | met on the schematic |
@@ -138,7 +141,7 @@ run.
 | \|transistor count - applied decisions\|, power bench | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
 | OTA DC gain, least over the integrator output swing, 1.62 V and 85 C | at least 66 | 55.431 | dB | ff temp=85 vdd=1.62 | 55.431 | 64.694 | missed on the schematic |
 | OTA phase margin, least of the loop configurations, 1.62 V and 85 C | at least 60 | 59.315 | deg | ff temp=85 vdd=1.62 | 59.315 | 68.485 | missed on the schematic |
-| integrator settling to 0.1% of its largest step, 1.62 V and 85 C | at most 40 | 45.597 | ns | ss temp=85 vdd=1.62 | 38.107 | 45.597 | missed on the schematic |
+| integrator settling to 0.1% of its largest step, 1.62 V and 85 C | at most 40 | 45.379 | ns | ss temp=85 vdd=1.62 | 38.202 | 45.379 | missed on the schematic |
 | delay cells of the delayed enable kept in the routed netlist | at least 3, at most 3 | 3 | count | tt | 3 | 3 | met |
 <!-- end of table -->
 
@@ -216,7 +219,11 @@ with three transistor conversions a corner, 21.5, the `model` bench
 3.3 and the `flow` bench about 6. The run of commit 3827e72, before the agreement bench,
 took 191.4 CPU-minutes and 3151 s. With the agreement
 bench the total is over the 200 CPU-minutes that a two-hour CI on a
-2-core machine allows, and is listed in `signoff/pending`.
+2-core machine allows, and is listed in `signoff/pending`. The run of
+commit 0bb7713 took 3522 s and 217.8 CPU-minutes, the eleven conversion
+runs 126.4 of them (113 to 153 s a conversion) and `logic_check` 27.2.
+A profile of the conversion deck found no block that sets its time
+points (design failures, note 3.15).
 
 ## Fresh machine
 
