@@ -466,9 +466,13 @@ unless a row names another run.
        (49.6 ns), where the phi2 loop crosses at 32 MHz; out of reach with
        the constant-gm bias inside 500 uW (note 2.13); a threshold-
        referenced bias, a falling-slew pull-down and the OTA's current
-       switched with the phase did not meet it either (note 2.15). The
-       bench change waits for an OTA that meets it. Open
-       (``settling-falling``).
+       switched with the phase did not meet it either (note 2.15); with
+       its own sink line, cancelling charge and a longer output cascode
+       a schematic cut met both directions within 38.3 ns, not yet drawn
+       (note 2.15 (l)). The settling deck now integrates by gear, as every
+       deck with kit logic (note 1.22; 37.9 ns at tt in the CI run of
+       commit 0bb7713). The bench change waits for an OTA that meets it.
+       Open (``settling-falling``).
    * - R24
      - The crossings are rows of the configuration
        (``ota_gain_crossed``: 55.4 dB at ff, 1.62 V, 85 C). Open
