@@ -24,8 +24,11 @@ XM3  CSB  PHI2   VREFN VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 
 * ============================================================================
 
 XM4  CRB  DACN   VREFN VSS  sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1.1 V source, PMOS has 1.1 V of drive where an NMOS would have 0.5
-XM5  CRB  DACPB  VREFP VDDA sky130_fd_pr__pfet_01v8 w=8   l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1.1 V source, so a PMOS: 1.1 V of drive where an NMOS would have 0.5.
+* Body on VREFP in a well of its own: on VDDA, 0.5 to 0.9 V of body bias
+* left it barely on at ss, cold, 1.98 V. lvt for drive at ss, cold; w = 8
+* brings Cr's plate within 0.3 mV of VREFP 20 ns into phi2 at ss.
+XM5  CRB  DACPB  VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ============================================================================
 * Top plates of Cs and Cr
