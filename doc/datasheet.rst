@@ -199,9 +199,10 @@ size are beside the devices in the SPICE files.
      - Devices
    * - switch network
      - spice/switches.sp
-     - lvt input TG, NMOS to VREFN, lvt NMOS to VG, PMOS to VREFP, Cf flip
-       and reset TGs, 2 pF hold load on OUT grounded after the comparator's
-       DONE, local drivers and the hold latch
+     - lvt input TG, NMOS to VREFN, lvt NMOS to VG, lvt PMOS to VREFP in
+       an n-well on VREFP, Cf flip and reset TGs, 2 pF hold load on OUT
+       grounded after the comparator's DONE, local drivers and the hold
+       latch
      - 64 MOS, 8 MIM units
    * - capacitors
      - spice/intcap.sp
@@ -618,8 +619,8 @@ more.
 6 Crossed corners
 =================
 
-Each block's shortest bench was run once at the crossings that the
-specification's ranges allow, outside CI, by ``make crossed`` on the
+Each block's shortest bench was run once at five of the crossings that
+the specification's ranges allow, outside CI, by ``make crossed`` on the
 circuits of commit 498b073 (the RC phase generator, and the comparator bench
 biased by the bias block), with the OTA, comparator and capacitor array
 extracted and the rest schematic, and with no mismatch except the
@@ -707,19 +708,21 @@ row's limit are marked with an asterisk.
 At 1.62 V and 85 C the OTA's gain falls at the top of the swing (55.4 dB
 at ff and 64.7 dB at ss, at OUT = 0.925 V), where the PMOS load and its
 cascode share 0.695 V, and the phase margin at ff falls to 59.3 degrees.
-With high resistors and capacitors at ff the constant-gm bias gives the
-OTA 28% less current than at the locked ff corner (159 against 222 uA,
-``ota_gain``) while the capacitors grow, and settling takes 59.1 ns; at ss
-and 85 C it takes 45.6 ns. The settling bench steps upward only; the
-falling step is slower (section 10). The counter, comparator, phases, start-up and
-noise hold at every crossing. The OTA's three crossings at 1.62 V and 85 C
-that the configuration's ``at`` key reaches are now rows of it
+The gain also fails there at tt. With high resistors and capacitors at ff
+the constant-gm bias gives the OTA 28% less current than at the locked ff
+corner (159 against 222 uA, ``ota_gain``) while the capacitors grow, and
+settling takes 59.1 ns; at ss and 85 C it takes 45.6 ns. At 85 C the
+rising step also fails at tt at either supply and at ss at 1.98 V. The
+settling bench steps upward only; the falling step is slower (section 10).
+The counter, comparator, phases, start-up and noise hold at every
+crossing. The OTA's three crossings at 1.62 V and 85 C that the
+configuration's ``at`` key reaches are now rows of it
 (``ota_gain_crossed``, ``ota_loop_crossed``, ``settling_crossed``, at ss
 and ff), and the CI run of commit 25aa442 read the same 55.4 dB, 59.3
 degrees and 45.6 ns there, that of commit 0bb7713, with gear in the
-settling deck, 45.4 ns (section 5); the passive crossing stays in
-``make crossed``. The misses are listed in ``signoff/pending``; the
-locked corners stay as they are.
+settling deck, 45.4 ns (section 5); the passive crossing stays in ``make
+crossed``. The misses are listed in ``signoff/pending``; the locked
+corners stay as they are.
 
 7 Layout
 ========

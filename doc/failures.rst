@@ -539,6 +539,26 @@ unless a note names the sign-off run inside ``.ci/run``.
    Open, as note 2.13: the OTA stays as drawn and the two-way benches
    wait for it.
 
+2.16 DAC switch to VREFP barely on at ss and cold
+   The DAC's PMOS to VREFP (w = 8, l = 0.15, body on VDDA) has only VREFP,
+   1.1 V, of gate drive, and its body sat 0.5 to 0.9 V above its source,
+   which raised its threshold. At ss and -20 C it was barely on and Cr's
+   bottom plate crept up to VREFP: the smallest falling step (COL 1.05 V,
+   b = 1) settled to 0.1% of the largest step in 28.3 ns at tt, 45.1 ns at
+   ss and 62.0 ns at ss, 1.98 V, -20 C, with the plate 184 mV below VREFP
+   20 ns into phi2 there. No bench showed it, since the settling bench
+   steps upward with the switch off. Fix: the bench ``settling_dac`` with
+   rows at tt, ss and ff and at ss, 1.98 V, -20 C, and the switch as an
+   lvt PMOS with its body on VREFP in a well of its own, w = 8, l = 0.35:
+   22.0, 25.6 and 23.0 ns at tt, ss and ff and 25.5 ns at ss, 1.98 V, -20
+   C, with the OTA, comparator and array extracted. At w = 4 it took 31.5
+   ns at ss and at w = 12 23.7 ns; an lvt PMOS with its body on VDDA
+   needed w = 16 for 23.9 ns at ss, 1.98 V, -20 C. The model bench's
+   falling step of a Vr now reads 42.1, 47.7 and 51.2 ns at tt, ss and ff
+   (44.6, 41.4 and 51.5 before), the OTA's own falling step of note 2.11,
+   which stays open. The planted fault at a tenth of the switch's width
+   reads a model INL of 0.34, 2.16 and 0.29 LSB at tt, ss and ff.
+
 3 Logic
 =======
 

@@ -65,7 +65,8 @@ parameters from block runs on the extracted OTA, comparator and array); the logi
 test and the stock OpenROAD flow of the column logic and the sequencer
 meet their rows, and the four planted faults are caught. It is not signed
 off yet. The design's own rows on the flip and the column's settling are
-open, and so are the OTA's rows at the 1.62 V, 85 C crossings. The
+open, and so are the OTA's gain at 1.62 V and 85 C (tt, ss and ff) and
+its settling at 85 C (tt and ss). The
 settling, gain and loop benches do not yet show every configuration that
 occurs (the falling step, the swing plus 15 mV, HOLD floating), and the
 OTA misses there; a second cut of the OTA met them at tt and ff but not at
