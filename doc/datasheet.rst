@@ -152,7 +152,7 @@ The subcircuit ``channel`` in ``spice/channel.sp`` has the ports below.
    * - VREFP, VREFN
      - reference
      - 1.10 V, 0.20 V
-     - DAC references
+     - DAC references; VREFP also holds the n-well of the DAC's switch to it
    * - VCM
      - reference
      - 0.70 V
@@ -245,32 +245,38 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
-inside ``.ci/run`` on a clean clone of commit 25aa442; the table of rows
-is that of the run of commit 0bb7713, whose figures are the same but for
-the two settling rows, since the settling deck now integrates by gear
-(design failures, note 1.22). The OTA, the
-comparator and the capacitor array are simulated from their extracted
-layouts; the switch network, bias and logic from the schematic with
-junction areas, and the wiring between blocks as estimated loads, so the
-status column reads "on the schematic". Corners: tt 1.8 V 27 C; ss 1.62 V
--20 C with high resistors and capacitors; ff 1.98 V 85 C with low ones;
-"sample N" is a fixed-seed mismatch run at that corner. The table is the
-run's own (``build/signoff/ourcolsd/spec/table.md``). Noise is an estimate
-from ``.noise``: each phase's network is held static and its noise
-integrated, since ngspice has no periodic noise analysis. Both phases read
-the charge that the top plates carry when their early switch opens, over
-Cs; the white part of each cycle weighs 2/N, and the phi2 term's flicker
-part below fclk/2 is weighted by the conversion's own transfer. The phi1
-term is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``).
-Each drawn block is also signed off alone in the same CI (section 7).
+on a clean clone of commit 2666126. The OTA, the comparator and the
+capacitor array are simulated from their extracted layouts; the switch
+network, bias and logic from the schematic with junction areas, and the
+wiring between blocks as estimated loads, so the status column reads "on
+the schematic". Corners: tt 1.8 V 27 C; ss 1.62 V -20 C with high
+resistors and capacitors; ff 1.98 V 85 C with low ones; "sample N" is a
+fixed-seed mismatch run at that corner. The table is the run's own
+(``build/signoff/ourcolsd/spec/table.md``). Noise is an estimate from
+``.noise``: each phase's network is held static and its noise integrated,
+since ngspice has no periodic noise analysis. Both phases read the charge
+that the top plates carry when their early switch opens, over Cs; the
+white part of each cycle weighs 2/N, and the phi2 term's flicker part
+below fclk/2 is weighted by the conversion's own transfer. The phi1 term
+is held to sqrt(kT (Cs + Cr))/Cs within 20% (row ``noise_ktc``). Each
+drawn block is also signed off alone by its own configuration (section 7).
 
 The conversion rows hold for the bench's column load: a native source
 follower biased by a 20 uA current source, driving 2 pF and 1 kOhm in four
 sections. Its recovery from the kick of Cs sets the largest analog error,
-0.57 to 1.05% of full scale left at the end of phi1 (row ``col_settle``),
-which the conversion runs print as an analog error of 0.24 to 0.45 count
+0.56 to 1.14% of full scale left at the end of phi1 (row ``col_settle``),
+which the conversion runs print as an analog error of 0.25 to 0.54 count
 over the mismatch samples; a heavier column or a weaker follower leaves
 more.
+
+Integrator settling is held on two steps. The rising step of a Vr (COL at
+VREFP, b = 0) is the OTA's, 35.2 to 37.9 ns (row ``settling``). The
+smallest falling step (COL 1.05 V, b = 1) is that of the DAC's PMOS to
+VREFP, which takes Cr's bottom plate up by a Vr while the OTA hardly
+moves: 22.0, 25.6 and 23.0 ns at tt, ss and ff, and 25.5 ns at ss, 1.98 V,
+-20 C, where the switch has the least drive over its threshold (rows
+``settling_dac`` and ``settling_dac_crossed``). The falling step of a Vr
+is not yet held (section 10).
 
 .. table from doc/tables.py
 
@@ -311,27 +317,27 @@ more.
      - met on the schematic (stretch)
    * - residual offset after CDS, no trim, reported
      - no limit
-     - 754.79
+     - 793.94
      - uV
      - tt
-     - 754.79
-     - 754.79
+     - 793.94
+     - 793.94
      - measured on the schematic (stretch)
    * - channel power at 10 MHz, every block and all the logic as transistors
      - at most 500
-     - 345.44
+     - 345.54
      - uW
      - tt
-     - 345.44
-     - 345.44
+     - 345.54
+     - 345.54
      - met on the schematic
    * - integrator settling to 0.1% of its largest step
      - at most 40
-     - 37.919
+     - 37.874
      - ns
      - tt
      - 35.21
-     - 37.919
+     - 37.874
      - met on the schematic
    * - OTA DC gain, least over the integrator output swing
      - at least 66
@@ -351,11 +357,11 @@ more.
      - met on the schematic
    * - input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded
      - at most 60
-     - 56.212
+     - 56.214
      - uV
      - ff temp=85
-     - 50.718
-     - 56.212
+     - 50.719
+     - 56.214
      - met on the schematic
    * - constant-gm bias start-up from a 1 us supply ramp to 90% of its current
      - at most 5
@@ -367,11 +373,11 @@ more.
      - met on the schematic
    * - model INL over the 10-bit, 1024+1024-cycle conversion
      - at most 1
-     - 0.356
+     - 0.3375
      - LSB
      - ff
-     - 0.0626
-     - 0.356
+     - 0.0632
+     - 0.3375
      - met on the schematic
    * - model against transistors on the 64+64-cycle conversion, worst \|difference\|
      - at most 1
@@ -431,12 +437,12 @@ more.
      - met
    * - \|V after FLIP + V before FLIP\|, share of a Vr, worst input
      - at most 5
-     - 5.5911
+     - 4.982
      - %
      - ff sample 2
-     - 0.1557
-     - 5.5911
-     - missed on the schematic
+     - 0.39015
+     - 4.982
+     - met on the schematic
    * - count against the applied decisions, worst input
      - at most 0
      - 0
@@ -471,19 +477,19 @@ more.
      - met on the schematic
    * - least OUT at the end of an enabled phi2
      - at least 0.475
-     - 0.47795
+     - 0.47439
      - V
-     - ss sample 2
-     - 0.47795
-     - 0.48331
-     - met on the schematic
+     - ff sample 3
+     - 0.47439
+     - 0.49013
+     - missed on the schematic
    * - greatest OUT at the end of an enabled phi2
      - at most 0.925
-     - 0.90496
+     - 0.90995
      - V
      - ss sample 1
-     - 0.89893
-     - 0.90496
+     - 0.89367
+     - 0.90995
      - met on the schematic
    * - least unloaded column level of the inputs
      - at least 0.25
@@ -503,19 +509,19 @@ more.
      - met on the schematic
    * - phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors
      - at least 0.8, at most 1.2
-     - 0.85611
+     - 0.85617
      - ratio
      - ss temp=85
-     - 0.85611
-     - 0.97659
+     - 0.85617
+     - 0.97669
      - met on the schematic
    * - \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample
      - at most 0.05
-     - 1.0479
+     - 1.1385
      - %
-     - ss sample 2
-     - 0.5643
-     - 1.0479
+     - ss sample 1
+     - 0.5557
+     - 1.1385
      - missed on the schematic
    * - comparator decision on 1 mV after the strobe
      - at most 5
@@ -535,19 +541,19 @@ more.
      - met on the schematic
    * - least non-overlap gap between phi1 and phi2
      - at least 1
-     - 1.194
+     - 1.196
      - ns
      - ff sample 2
-     - 1.194
-     - 2.239
+     - 1.196
+     - 2.238
      - met on the schematic
    * - greatest non-overlap gap between phi1 and phi2
      - at most 3
-     - 2.328
+     - 2.37
      - ns
-     - ss sample 1
-     - 1.232
-     - 2.328
+     - ss sample 3
+     - 1.224
+     - 2.37
      - met on the schematic
    * - transistor counter just before the first EN fall, 64 decisions high
      - at least 64, at most 64
@@ -605,6 +611,22 @@ more.
      - 38.202
      - 45.379
      - missed on the schematic
+   * - integrator settling of the smallest falling step (b = 1, COL 1.05 V) to 0.1% of its largest step
+     - at most 40
+     - 25.64
+     - ns
+     - ss
+     - 22.032
+     - 25.64
+     - met on the schematic
+   * - integrator settling of the smallest falling step (b = 1, COL 1.05 V) to 0.1% of its largest step, 1.98 V and -20 C
+     - at most 40
+     - 25.464
+     - ns
+     - ss temp=-20 vdd=1.98
+     - 25.464
+     - 25.464
+     - met on the schematic
    * - delay cells of the delayed enable kept in the routed netlist
      - at least 3, at most 3
      - 3
@@ -713,16 +735,19 @@ the constant-gm bias gives the OTA 28% less current than at the locked ff
 corner (159 against 222 uA, ``ota_gain``) while the capacitors grow, and
 settling takes 59.1 ns; at ss and 85 C it takes 45.6 ns. At 85 C the
 rising step also fails at tt at either supply and at ss at 1.98 V. The
-settling bench steps upward only; the falling step is slower (section 10).
-The counter, comparator, phases, start-up and noise hold at every
-crossing. The OTA's three crossings at 1.62 V and 85 C that the
+settling bench steps upward only; the falling step of a Vr is slower
+(section 10). The counter, comparator, phases, start-up and noise hold at
+every crossing. The OTA's three crossings at 1.62 V and 85 C that the
 configuration's ``at`` key reaches are now rows of it
 (``ota_gain_crossed``, ``ota_loop_crossed``, ``settling_crossed``, at ss
 and ff), and the CI run of commit 25aa442 read the same 55.4 dB, 59.3
 degrees and 45.6 ns there, that of commit 0bb7713, with gear in the
 settling deck, 45.4 ns (section 5); the passive crossing stays in ``make
-crossed``. The misses are listed in ``signoff/pending``; the locked
-corners stay as they are.
+crossed``. None of the five crossings above is ss at 1.98 V, where the
+DAC's PMOS to VREFP has the least drive over its threshold; its smallest
+falling step there is a row of the configuration too
+(``settling_dac_crossed``, 25.5 ns, section 5). The misses are listed in
+``signoff/pending``; the locked corners stay as they are.
 
 7 Layout
 ========
@@ -804,8 +829,9 @@ with the switches, comparator load and phase generator), then runs the
 model with the column logic over the 10-bit conversion (1024+1024 cycles,
 210 inputs in 21 clusters across 0 to 0.8 V, an eighth of an LSB apart)
 and reads the INL against the endpoint line through the end transitions.
-The parameters and the INL below come from the model bench of the CI run
-of commit 25aa442, on the OTA, comparator and array extracted.
+The parameters and the INL below come from the model bench of the
+sign-off run of section 5 (commit 2666126), on the OTA, comparator and
+array extracted.
 
 .. list-table::
    :header-rows: 1
@@ -831,17 +857,17 @@ of commit 25aa442, on the OTA, comparator and array extracted.
      - -2.0
      - -3.6
    * - settling of a Vr step, rising and falling (ns)
-     - 37.9, 44.6
-     - 38.0, 41.4
-     - 35.1, 51.5
+     - 38.4, 42.1
+     - 37.7, 47.7
+     - 35.1, 51.2
    * - INL, endpoint line (LSB)
-     - 0.063
      - 0.088
-     - 0.356
+     - 0.063
+     - 0.338
    * - INL, best-fit line (LSB)
-     - 0.056
-     - 0.061
-     - 0.216
+     - 0.075
+     - 0.054
+     - 0.210
 
 With ideal parameters the same grid reads 0.093 LSB against the endpoint
 line, so tt and ss sit at the grid's resolution; at ff the slow falling
@@ -856,7 +882,7 @@ with the transistor conversion (counter replayed, sequencer levels from
 its RTL) on three 64+64 inputs at reset 1.05 V: signal 1.05 V, where the
 count is the flipped residue alone and a flip error moves it first; 0.85 V;
 and 0.25 V, the window's end, where a gain error shows most. The counts
-below come from the CI run of commit 25aa442.
+below come from the same sign-off run (commit 2666126).
 
 .. list-table::
    :header-rows: 1
@@ -881,7 +907,7 @@ below come from the CI run of commit 25aa442.
 At ff the transistor residue of the equal-level input crossed a decision
 edge that the model's exact flip does not reach (the flip leaves 7.1% of a
 Vr there, section 10). At 0.25 V the transistors' final residue sits 0.31,
-0.48 and 0.36 of a step above the model's at tt, ss and ff: the DAC step
+0.45 and 0.36 of a step above the model's at tt, ss and ff: the DAC step
 against the sample is 0.5 to 0.9% larger in the transient than the
 capacitor ratio says, of the size of the column's settling error at the
 end of phi1 (row ``col_settle``), which the model does not carry.
@@ -938,7 +964,9 @@ is the slow corner's set flop and the output buffer that the flow adds.
 
 Each planted fault is a patch, applied by the sign-off to a copy of the
 project, whose first lines say it is a deliberate test bug. The four below
-were caught in the CI run of commit 25aa442.
+were caught in the CI run of commit 25aa442, and the three of the
+channel's configuration again in the sign-off run of section 5, with the
+DAC's switch in its present form (model INL 2.16 LSB at ss with the fault).
 
 .. list-table::
    :header-rows: 1
@@ -968,7 +996,7 @@ the counter value through the third input of the conversion bench (reset
 1.05 V, signal 0.65 V) at tt. The residue changes sign at the flip in cycle
 66, and the count is inverted at each EN fall. It was made by
 ``doc/plots.py`` from the tt run of the conversion bench in the sign-off
-run of section 5 (CI run of commit 25aa442), with the OTA, comparator and
+run of section 5 (commit 2666126), with the OTA, comparator and
 capacitor array extracted, the other blocks schematic, the sequencer's
 levels from its RTL and the counter replayed on its gate-level netlist;
 that input counted 28 against an ideal of 28, with an analog error of
@@ -979,10 +1007,10 @@ that input counted 28 against an ideal of 28, with an analog error of
 The plot below shows the model's transfer and its INL against the endpoint
 line over the 10-bit conversion at tt, ss and ff, each corner with the
 parameters of its own block runs (section 8.1). It was made by
-``doc/model_plots.py`` from the model bench of the same CI run, with the
+``doc/model_plots.py`` from the model bench of the same run, with the
 OTA, comparator and array extracted. The steps of about 0.06 LSB follow
 the INL grid's clusters; the slow falling step at ff bends the curve by
-up to 0.36 LSB.
+up to 0.34 LSB.
 
 .. image:: model.png
 
@@ -995,49 +1023,55 @@ their reasons; the main ones are summarised here.
 The channel converts every input to its ideal count at tt, ss and ff with
 three mismatch samples each, with the OTA, the comparator and the
 capacitor array extracted; the counter equals the applied decisions and
-the channel's pins carry the sequencer RTL's levels in every run (CI run
-of commit 25aa442). The column's settling error at the end of phi1 is 0.56
-to 1.05% of full scale against the plan's 0.05%, a gain error of the same
-size, since the bench column (2 pF and 1 kOhm in four sections, a 20 uA
-native follower) recovers from the kick of Cs with about 22 ns (design
-failures, note 2.9); it leaves an analog error of up to 0.45 count at full
-scale. The flip leaves up to 5.6% of a Vr at ff against 5% (7.1% in the
-agreement bench's transistor run at ff, whose residue before the flip is
-larger, read by the conversion bench's measurement). The comparator's late
-decision on an OUT within a few millivolts of VCM, which the check at
-10 ns read once at ss before, was seen once in the typical run without
-mismatch, which no row judges, and in none of the nine mismatch samples.
+the channel's pins carry the sequencer RTL's levels in every run (sign-off
+run of section 5, commit 2666126). The column's settling error at the end
+of phi1 is 0.56 to 1.14% of full scale against the plan's 0.05%, a gain
+error of the same size, since the bench column (2 pF and 1 kOhm in four
+sections, a 20 uA native follower) recovers from the kick of Cs with about
+22 ns (design failures, note 2.9); it leaves an analog error of up to
+0.54 count at full scale. OUT's lowest level at the end of an enabled phi2
+reached 0.4744 V at ff sample 3 against the 0.475 V over which the OTA's
+gain is held: in that sample the comparator's mismatch puts its trip point
+10 to 12 mV below VCM at every corner, where the swing allows at most
+8.9 mV at ff (design failures, note 2.17). The flip leaves at most 4.98%
+of a Vr (ff sample 2) against 5%, and 7.1% in the agreement bench's
+transistor run at ff, whose residue before the flip is larger, read by the
+conversion bench's measurement. The comparator's late decision on an OUT
+within a few millivolts of VCM, which the check at 10 ns read once at ss
+and once in the typical run before, was seen in none of the eleven
+conversion runs of section 5.
 
 The OTA meets its rows only as the benches now show it. Its falling step
-of a Vr settles in 41 to 52 ns (the model bench reads 44.6, 41.4 and 51.5
-ns at tt, ss and ff); its gain over the swing plus 15 mV falls to 65.2 dB
-at ff; with HOLD floating its loop has 44 to 48 degrees; and at 1.62 V and
-85 C the gain falls at the top of the swing, the loop has 59.3 degrees at
-ff and settling takes 45.4 ns at ss (rows of the configuration, section 6;
-CI run of commit 0bb7713).
-A second cut of the OTA on the schematic met settling both ways at tt and
-ff and at the 1.62 V, 85 C crossings, but took 49.6 ns falling at ss and
-missed the gain and the floating hold's margin; with the constant-gm bias
-the phi2 loop's crossing spreads from 0.71 to 1.19 times its typical value
-over the corners, and settling at ss and 60 degrees with HOLD floating at
-tt and ff hold together only with 40 to 55% more OTA current, about 600 uW
-for the channel against 500 (design failures, note 2.13). A threshold-
-referenced bias narrowed that spread to 1.40 but moved its slow end to
-85 C. Switching two thirds of the tail and sink current on only while the
-top plates are on VG gave 62.2 to 75.5 degrees in phi2 and 73.8 to 85.7 in
-the other three configurations at every point, with the phi2 crossing at
-43.5 MHz at ss and about 196 uA of OTA current over a cycle at tt against
-215; but each switching kicks the sink bias line by about 45 mV at ff,
-which recovers over some 200 ns, so the settling bench read 78 to 135 ns
-(design failures, note 2.15; schematic, copies of the loop, gain and
-two-way settling decks). With the switched sinks on a gate line of their
-own, charge-cancelling dummies on both lines and the output-side cascode
-longer, a cut met the locked settling, gain and loop limits at the six
-points on those copies (settling 38.3 ns, gain 66.25 dB and phi2 margin
-60.6 degrees at the worst), with thin margins and still 65.2 dB at ff
-over the swing plus 15 mV; it is not yet checked over mismatch or drawn.
-The OTA stays as drawn, and the two-way benches wait for a cut that
-meets them.
+of a Vr settles in 42 to 52 ns at tt, ss and ff (the model bench of
+section 8.1 reads 42.1, 47.7 and 51.2 ns); its gain over the swing plus
+15 mV falls to 65.2 dB at ff; with HOLD floating its loop has 44 to 48
+degrees; and at 1.62 V and 85 C the gain falls at the top of the swing,
+the loop has 59.3 degrees at ff and settling takes 45.4 ns at ss (rows of
+the configuration, sections 5 and 6). The gain also fails there at tt. At
+85 C the rising step also fails at tt at either supply and at ss at
+1.98 V. A second cut of the OTA on the schematic met settling both ways at
+tt and ff and at the 1.62 V, 85 C crossings, but took 49.6 ns falling at
+ss and missed the gain and the floating hold's margin; with the
+constant-gm bias the phi2 loop's crossing spreads from 0.71 to 1.19 times
+its typical value over the corners, and settling at ss and 60 degrees with
+HOLD floating at tt and ff hold together only with 40 to 55% more OTA
+current, about 600 uW for the channel against 500 (design failures, note
+2.13). A threshold-referenced bias narrowed that spread to 1.40 but moved
+its slow end to 85 C. Switching two thirds of the tail and sink current on
+only while the top plates are on VG gave 62.2 to 75.5 degrees in phi2 and
+73.8 to 85.7 in the other three configurations at every point, with the
+phi2 crossing at 43.5 MHz at ss and about 196 uA of OTA current over a
+cycle at tt against 215; but each switching kicks the sink bias line by
+about 45 mV at ff, which recovers over some 200 ns, so the settling bench
+read 78 to 135 ns (design failures, note 2.15; schematic, copies of the
+loop, gain and two-way settling decks). With the switched sinks on a gate
+line of their own, charge-cancelling dummies on both lines and the
+output-side cascode longer, a cut met the locked settling, gain and loop
+limits at the six points on those copies (settling 38.3 ns, gain 66.25 dB
+and phi2 margin 60.6 degrees at the worst), with thin margins and still
+65.2 dB at ff over the swing plus 15 mV; it is not yet checked over
+mismatch or drawn. The OTA stays as drawn, and the two-way benches wait
+for a cut that meets them.
 
 A conversion costs more than the 90 s of one core budgeted (130.3 s
 alone on this machine), the sign-off CI 219.3 CPU-minutes against 200

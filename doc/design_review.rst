@@ -243,7 +243,8 @@ The channel with the OTA, comparator and capacitor array drawn and
 extracted (commit da96488) was read against the specification and the
 plan, each fault shown by a run at one corner; the changed plan was read
 again. The table below keeps those findings (R23 to R29) and the ones on
-the changed plan (R30 to R33).
+the changed plan (R30 to R33), and one found later on the
+supply range (R34).
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +334,12 @@ the changed plan (R30 to R33).
      - Budget redone with the measured kick; the datasheet states the
        column load; ``col_settle`` stays open.
      - ``col_settle`` and ``analog_error_counts`` at every corner.
+   * - R34
+     - Smallest falling step 45 ns at ss, 62 ns at ss, 1.98 V, -20 C: the
+       DAC's PMOS to VREFP, body on VDDA, barely on.
+     - serious
+     - lvt PMOS, body on VREFP.
+     - ``settling_dac``, both rows: 25.6 ns worst.
 
 4 Results
 =========

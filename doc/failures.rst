@@ -550,14 +550,32 @@ unless a note names the sign-off run inside ``.ci/run``.
    steps upward with the switch off. Fix: the bench ``settling_dac`` with
    rows at tt, ss and ff and at ss, 1.98 V, -20 C, and the switch as an
    lvt PMOS with its body on VREFP in a well of its own, w = 8, l = 0.35:
-   22.0, 25.6 and 23.0 ns at tt, ss and ff and 25.5 ns at ss, 1.98 V, -20
-   C, with the OTA, comparator and array extracted. At w = 4 it took 31.5
-   ns at ss and at w = 12 23.7 ns; an lvt PMOS with its body on VDDA
+   22.0, 25.6 and 23.0 ns at tt, ss and ff and 25.5 ns at ss, 1.98 V,
+   -20 C, with the OTA, comparator and array extracted. At w = 4 it took
+   31.5 ns at ss and at w = 12 23.7 ns; an lvt PMOS with its body on VDDA
    needed w = 16 for 23.9 ns at ss, 1.98 V, -20 C. The model bench's
    falling step of a Vr now reads 42.1, 47.7 and 51.2 ns at tt, ss and ff
    (44.6, 41.4 and 51.5 before), the OTA's own falling step of note 2.11,
    which stays open. The planted fault at a tenth of the switch's width
    reads a model INL of 0.34, 2.16 and 0.29 LSB at tt, ss and ff.
+
+2.17 OUT's lower swing with the comparator's mismatch offset
+   The lowest OUT of a conversion is the comparator's trip point less a
+   (Vr - 50 mV) and the per-cycle offset, so the row ``out_min`` leaves
+   the trip point at most 8.9 mV below VCM at ff. The comparator's offset
+   cancels in the count and was never budgeted against the swing. Its trip
+   point, read from each run's decisions against OUT at the end of phi2,
+   spreads from 12 mV below to 6 mV above VCM over the mismatch samples,
+   most likely the latch's offset over the preamp's gain of 5 to 8. With
+   the DAC's switch changed (note 2.16) every sample was drawn anew, since
+   ngspice draws other values from the same seed once the netlist changes:
+   the phase gaps moved too (``phases``, ss sample 3, 2.319 ns before and
+   2.370 ns after). In the new sample 3 the trip point sits 10 to 12 mV
+   below VCM at every corner, and OUT reached 0.4744 V at ff against
+   0.475; the earlier draws had held the row at 0.478 V over the nine
+   runs, with trip points at ff 4 mV below VCM at worst. Open, listed in
+   ``signoff/pending``: the comparator's offset, or the per-cycle offset,
+   must shrink.
 
 3 Logic
 =======

@@ -58,18 +58,20 @@ DAC applied, and the channel's pins carry the sequencer RTL's levels, in
 every run. Settling, gain, phase margin, noise, start-up and power are met
 at every corner they name, with the OTA, the comparator and the capacitor
 array simulated from their extracted layouts and the switch network, bias
-and logic from the schematic. The real-number model reads an INL of at
-most 0.36 LSB over the 10-bit conversion and agrees with the transistors
-within one count at every corner (CI run of commit 25aa442, model
-parameters from block runs on the extracted OTA, comparator and array); the logic bench around it, the reset
-test and the stock OpenROAD flow of the column logic and the sequencer
-meet their rows, and the four planted faults are caught. It is not signed
-off yet. The design's own rows on the flip and the column's settling are
-open, and so are the OTA's gain at 1.62 V and 85 C (tt, ss and ff) and
-its settling at 85 C (tt and ss). The
-settling, gain and loop benches do not yet show every configuration that
-occurs (the falling step, the swing plus 15 mV, HOLD floating), and the
-OTA misses there; a second cut of the OTA met them at tt and ff but not at
+and logic from the schematic. Settling is held on the rising step of a Vr
+and on the smallest falling step, which the DAC's switch to VREFP sets,
+the latter also at ss, 1.98 V, -20 C. The real-number model reads an INL
+of at most 0.34 LSB over the 10-bit conversion and agrees with the
+transistors within one count at every corner (model parameters from block
+runs on the extracted OTA, comparator and array); the logic bench around
+it, the reset test and the stock OpenROAD flow of the column logic and the
+sequencer meet their rows, and the four planted faults are caught. It is
+not signed off yet. The design's own rows on the column's settling and on
+OUT's lowest level are open, and so are the OTA's gain at 1.62 V and 85 C
+(tt, ss and ff) and its settling at 85 C (tt and ss). The settling, gain
+and loop benches do not yet show every configuration that occurs (the
+falling step of a Vr, the swing plus 15 mV, HOLD floating), and the OTA
+misses there; a second cut of the OTA met them at tt and ff but not at
 ss, and with the constant-gm bias it needs about 40 to 55% more current
 than 500 uW allows (design failures, note 2.13; see `signoff/pending`).
 Switching two thirds of the OTA's current on only while the top plates
@@ -77,27 +79,24 @@ are on VG met every loop configuration on the schematic at less average
 current; with the switched sinks on their own gate line, cancelling
 charge on both lines and a longer output cascode, a schematic cut met
 the locked settling, gain and loop limits with thin margins, and is not
-yet drawn (design failures, note 2.15).
-Each drawn block is signed off alone by its own configuration
-(`signoff/ota.toml`, `signoff/comparator.toml`, `signoff/intcap.toml`:
-DRC in KLayout and Magic, LVS, one row on the extracted netlist).
+yet drawn (design failures, note 2.15). Each drawn block is signed off
+alone by its own configuration (`signoff/ota.toml`,
+`signoff/comparator.toml`, `signoff/intcap.toml`: DRC in KLayout and
+Magic, LVS, one row on the extracted netlist).
 
 The table below gives the rows of the sign-off configuration
 `signoff/ourcolsd.toml`. It is the table
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
-signoff/ourcolsd.toml` inside `.ci/run` on a clean clone of commit
-0bb7713, with the OTA, comparator and capacitor array extracted. Its
-figures equal those of the run of commit 25aa442 that the text quotes,
-but for the two settling rows, whose deck now integrates by gear
-(design failures, note 1.22). "sample
-N" is a fixed-seed mismatch run. Noise is an estimate
-from `.noise`, since ngspice has no periodic noise analysis. "On the
-schematic" in the status column means that some blocks stay schematic.
-The conversion runs also print the analog error in counts,
+signoff/ourcolsd.toml` on a clean clone of commit 2666126, with the OTA,
+comparator and capacitor array extracted; the figures of the text above
+come from the same run. "sample N" is a fixed-seed mismatch run. Noise is
+an estimate from `.noise`, since ngspice has no periodic noise analysis.
+"On the schematic" in the status column means that some blocks stay
+schematic. The conversion runs also print the analog error in counts,
 D - N (x_R - x_S)/Vr - V_S/(a Vr), which shows the margin that the
-integer rows hide: its worst over the five inputs was 0.24 to 0.29 count
-at tt, 0.41 to 0.45 at ss and 0.25 to 0.32 at ff over the mismatch
-samples, 0.30 in the typical run and 2.78 at tt and 20 MHz, in the same
+integer rows hide: its worst over the five inputs was 0.25 to 0.30 count
+at tt, 0.37 to 0.54 at ss and 0.27 to 0.32 at ff over the mismatch
+samples, 0.30 in the typical run and 2.31 at tt and 20 MHz, in the same
 run.
 
 <!-- table from doc/tables.py -->
@@ -106,14 +105,14 @@ run.
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, typical | at most 1 | 0 | count | tt | 0 | 0 | met on the schematic |
 | 64+64-cycle CDS conversion of DC inputs, worst \|count - ideal\|, every corner with mismatch | at most 2 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | 64+64-cycle CDS conversion at a 20 MHz modulator clock, typical | at most 2 | 2 | count | tt fclk=20000000.0 | 2 | 2 | met on the schematic (stretch) |
-| residual offset after CDS, no trim, reported | no limit | 754.79 | uV | tt | 754.79 | 754.79 | measured on the schematic (stretch) |
-| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.44 | uW | tt | 345.44 | 345.44 | met on the schematic |
-| integrator settling to 0.1% of its largest step | at most 40 | 37.919 | ns | tt | 35.21 | 37.919 | met on the schematic |
+| residual offset after CDS, no trim, reported | no limit | 793.94 | uV | tt | 793.94 | 793.94 | measured on the schematic (stretch) |
+| channel power at 10 MHz, every block and all the logic as transistors | at most 500 | 345.54 | uW | tt | 345.54 | 345.54 | met on the schematic |
+| integrator settling to 0.1% of its largest step | at most 40 | 37.874 | ns | tt | 35.21 | 37.874 | met on the schematic |
 | OTA DC gain, least over the integrator output swing | at least 66 | 66.158 | dB | ff | 66.158 | 69.09 | met on the schematic |
 | OTA phase margin in the integrating configuration | at least 60 | 61.055 | deg | ff | 61.055 | 72.341 | met on the schematic |
-| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.212 | uV | ff temp=85 | 50.718 | 56.212 | met on the schematic |
+| input-referred noise per 64+64-cycle conversion, estimate from .noise, pixel excluded | at most 60 | 56.214 | uV | ff temp=85 | 50.719 | 56.214 | met on the schematic |
 | constant-gm bias start-up from a 1 us supply ramp to 90% of its current | at most 5 | 0.94851 | us | ss | 0.75849 | 0.94851 | met on the schematic |
-| model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 | 0.356 | LSB | ff | 0.0626 | 0.356 | met on the schematic |
+| model INL over the 10-bit, 1024+1024-cycle conversion | at most 1 | 0.3375 | LSB | ff | 0.0632 | 0.3375 | met on the schematic |
 | model against transistors on the 64+64-cycle conversion, worst \|difference\| | at most 1 | 1 | count | ff | 0 | 1 | met on the schematic |
 | self-checking logic bench around the model, failed checks | at most 0 | 0 | count | tt | 0 | 0 | met |
 | self-checking logic bench around the model, conversions checked | at least 16 | 19 | count | tt | 19 | 19 | met |
@@ -121,21 +120,21 @@ run.
 | stock OpenROAD flow, routing violations | at most 0 | 0 | count | tt | 0 | 0 | met |
 | worst setup slack at slow and fast corners with a 5% derate | at least 0 | 0.3495 | ns | tt | 0.3495 | 0.3495 | met |
 | worst hold slack at slow and fast corners with a 5% derate | at least 0 | 0.2477 | ns | tt | 0.2477 | 0.2477 | met |
-| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 5.5911 | % | ff sample 2 | 0.1557 | 5.5911 | missed on the schematic |
+| \|V after FLIP + V before FLIP\|, share of a Vr, worst input | at most 5 | 4.982 | % | ff sample 2 | 0.39015 | 4.982 | met on the schematic |
 | count against the applied decisions, worst input | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | cycles times pins (CLR, RST, UP, EN, FLIP) whose level differs from the sequencer RTL's log | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | edges of DEC within 1 ns of phi2e high | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
 | DEC in phi2 against the comparator 10 ns after its strobe | at most 0 | 0 | count | tt sample 1 | 0 | 0 | met on the schematic |
-| least OUT at the end of an enabled phi2 | at least 0.475 | 0.47795 | V | ss sample 2 | 0.47795 | 0.48331 | met on the schematic |
-| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90496 | V | ss sample 1 | 0.89893 | 0.90496 | met on the schematic |
+| least OUT at the end of an enabled phi2 | at least 0.475 | 0.47439 | V | ff sample 3 | 0.47439 | 0.49013 | missed on the schematic |
+| greatest OUT at the end of an enabled phi2 | at most 0.925 | 0.90995 | V | ss sample 1 | 0.89367 | 0.90995 | met on the schematic |
 | least unloaded column level of the inputs | at least 0.25 | 0.25 | V | tt sample 1 | 0.25 | 0.25 | met on the schematic |
 | greatest unloaded column level of the inputs | at most 1.05 | 1.05 | V | tt sample 1 | 1.05 | 1.05 | met on the schematic |
-| phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.85611 | ratio | ss temp=85 | 0.85611 | 0.97659 | met on the schematic |
-| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.0479 | % | ss sample 2 | 0.5643 | 1.0479 | missed on the schematic |
+| phi1 top-plate charge noise over sqrt(kT(Cs + Cr))/Cs, drawn capacitors | at least 0.8, at most 1.2 | 0.85617 | ratio | ss temp=85 | 0.85617 | 0.97669 | met on the schematic |
+| \|COL at phi1e fall - COL at the cycle's start\|, share of 0.8 V, worst sample | at most 0.05 | 1.1385 | % | ss sample 1 | 0.5557 | 1.1385 | missed on the schematic |
 | comparator decision on 1 mV after the strobe | at most 5 | 2.8786 | ns | ss | 0.828 | 2.8786 | met on the schematic |
 | wrong comparator decisions on +-1 mV at three common modes | at most 0 | 0 | count | tt | 0 | 0 | met on the schematic |
-| least non-overlap gap between phi1 and phi2 | at least 1 | 1.194 | ns | ff sample 2 | 1.194 | 2.239 | met on the schematic |
-| greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.328 | ns | ss sample 1 | 1.232 | 2.328 | met on the schematic |
+| least non-overlap gap between phi1 and phi2 | at least 1 | 1.196 | ns | ff sample 2 | 1.196 | 2.238 | met on the schematic |
+| greatest non-overlap gap between phi1 and phi2 | at most 3 | 2.37 | ns | ss sample 3 | 1.224 | 2.37 | met on the schematic |
 | transistor counter just before the first EN fall, 64 decisions high | at least 64, at most 64 | 64 | count | tt sample 1 | 64 | 64 | met on the schematic |
 | transistor counter after the first inversion, end of the gap | at least -65, at most -65 | -65 | count | tt sample 1 | -65 | -65 | met on the schematic |
 | transistor counter after the second inversion, 64 - 33 | at least 31, at most 31 | 31 | count | tt sample 1 | 31 | 31 | met on the schematic |
@@ -143,6 +142,8 @@ run.
 | OTA DC gain, least over the integrator output swing, 1.62 V and 85 C | at least 66 | 55.431 | dB | ff temp=85 vdd=1.62 | 55.431 | 64.694 | missed on the schematic |
 | OTA phase margin, least of the loop configurations, 1.62 V and 85 C | at least 60 | 59.315 | deg | ff temp=85 vdd=1.62 | 59.315 | 68.485 | missed on the schematic |
 | integrator settling to 0.1% of its largest step, 1.62 V and 85 C | at most 40 | 45.379 | ns | ss temp=85 vdd=1.62 | 38.202 | 45.379 | missed on the schematic |
+| integrator settling of the smallest falling step (b = 1, COL 1.05 V) to 0.1% of its largest step | at most 40 | 25.64 | ns | ss | 22.032 | 25.64 | met on the schematic |
+| integrator settling of the smallest falling step (b = 1, COL 1.05 V) to 0.1% of its largest step, 1.98 V and -20 C | at most 40 | 25.464 | ns | ss temp=-20 vdd=1.98 | 25.464 | 25.464 | met on the schematic |
 | delay cells of the delayed enable kept in the routed netlist | at least 3, at most 3 | 3 | count | tt | 3 | 3 | met |
 <!-- end of table -->
 
@@ -198,18 +199,20 @@ cycles side by side, with the same time points (copies of one tt run of
 `conversion`, OTA, comparator and array extracted, the rest schematic;
 note 3.15).
 
-This machine is slower than the one that the budgets were set on. On it,
-idle, the deck of the first command below (one conversion), rerun alone
-in ngspice, took 130.3 s of analysis (count 0, ideal 0), against 141.6 to 200.8 s before device
-bypass and 263.7 s with the kit delay cells. Over the ten 10 MHz
-conversion runs of the sign-off run above a conversion cost 116 to 154 s
-(`cpu_s_per_conversion`, ngspice's analysis time over its five
-conversions, four runs sharing the 8-core machine), against 180 to 217 s
-in the run of commit 498b073. The budget of 90 s a conversion on an idle
-machine is still not met, and is listed with its attempts in
-`signoff/pending`. The all-transistor conversion (`make
-conversion-transistors`, ff, gear with `trtol=1`) took 1327 s a
-conversion in an earlier design.
+Machines of this kind differ in speed. On the machine of the earlier runs,
+idle, the deck of the first command below (one conversion), rerun alone in
+ngspice, took 130.3 s of analysis (count 0, ideal 0), against 141.6 to
+200.8 s before device bypass and 263.7 s with the kit delay cells, and the
+ten 10 MHz conversion runs of the sign-off run of commit 0bb7713 cost 113
+to 153 s a conversion. On the machine of the sign-off run above the ten
+runs cost 50 to 57 s a conversion (`cpu_s_per_conversion`, ngspice's
+analysis time over its five conversions, four runs sharing the 8-core
+machine), and the deck with the DAC's earlier switch 49 to 53 s at ff on
+the same machine, so the difference is the machine's. The budget of 90 s a
+conversion on an idle machine is met on that machine and not on the
+earlier one, and stays listed with its attempts in `signoff/pending`. The
+all-transistor conversion (`make conversion-transistors`, ff, gear with
+`trtol=1`) took 1327 s a conversion in an earlier design.
 
 The whole `.ci/run` of commit 25aa442 took 3564 s of wall time and 219.3
 CPU-minutes (user plus system, printed at its end) on this 8-core
