@@ -245,13 +245,14 @@ size are beside the devices in the SPICE files.
 =================
 
 The figures below come from one run, ``signoff run signoff/ourcolsd.toml``
-on a clean clone of commit 2666126. The OTA, the comparator and the
-capacitor array are simulated from their extracted layouts; the switch
-network, bias and logic from the schematic with junction areas, and the
-wiring between blocks as estimated loads, so the status column reads "on
-the schematic". Corners: tt 1.8 V 27 C; ss 1.62 V -20 C with high
-resistors and capacitors; ff 1.98 V 85 C with low ones; "sample N" is a
-fixed-seed mismatch run at that corner. The table is the run's own
+on a clean clone of commit 2666126; the ``.ci/run`` of commit 9cd60ce
+printed the same figures. The OTA, the comparator and the capacitor array
+are simulated from their extracted layouts; the switch network, bias and
+logic from the schematic with junction areas, and the wiring between
+blocks as estimated loads, so the status column reads "on the schematic".
+Corners: tt 1.8 V 27 C; ss 1.62 V -20 C with high resistors and
+capacitors; ff 1.98 V 85 C with low ones; "sample N" is a fixed-seed
+mismatch run at that corner. The table is the run's own
 (``build/signoff/ourcolsd/spec/table.md``). Noise is an estimate from
 ``.noise``: each phase's network is held static and its noise integrated,
 since ngspice has no periodic noise analysis. Both phases read the charge
@@ -1034,12 +1035,13 @@ reached 0.4744 V at ff sample 3 against the 0.475 V over which the OTA's
 gain is held: in that sample the comparator's mismatch puts its trip point
 10 to 12 mV below VCM at every corner, where the swing allows at most
 8.9 mV at ff (design failures, note 2.17). The flip leaves at most 4.98%
-of a Vr (ff sample 2) against 5%, and 7.1% in the agreement bench's
-transistor run at ff, whose residue before the flip is larger, read by the
-conversion bench's measurement. The comparator's late decision on an OUT
-within a few millivolts of VCM, which the check at 10 ns read once at ss
-and once in the typical run before, was seen in none of the eleven
-conversion runs of section 5.
+of a Vr (ff sample 2) against 5%, but 4.0 to 6.5% at ff in a second draw
+of three samples (design failures, note 2.17), and 7.1% in the agreement
+bench's transistor run at ff, whose residue before the flip is larger,
+read by the conversion bench's measurement. The comparator's late decision
+on an OUT within a few millivolts of VCM, which the check at 10 ns read
+once at ss and once in the typical run before, was seen in none of the
+eleven conversion runs of section 5.
 
 The OTA meets its rows only as the benches now show it. Its falling step
 of a Vr settles in 42 to 52 ns at tt, ss and ff (the model bench of
@@ -1073,7 +1075,9 @@ and phi2 margin 60.6 degrees at the worst), with thin margins and still
 mismatch or drawn. The OTA stays as drawn, and the two-way benches wait
 for a cut that meets them.
 
-A conversion costs more than the 90 s of one core budgeted (130.3 s
-alone on this machine), the sign-off CI 219.3 CPU-minutes against 200
-(CI run of commit 25aa442), and the per-column logic is 502 transistors
-against a budget of 400.
+On the machine of the earlier runs a conversion costs more than the 90 s
+of one core budgeted (130.3 s alone) and the whole CI more than its 200
+CPU-minutes (217.8 in the run of commit 0bb7713). On the machine of
+section 5, about 2.5 times faster, a conversion cost 51 to 59 s and the
+whole ``.ci/run`` of commit 9cd60ce 92.0 CPU-minutes. The per-column logic
+is 502 transistors against a budget of 400.

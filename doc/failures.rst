@@ -568,14 +568,19 @@ unless a note names the sign-off run inside ``.ci/run``.
    spreads from 12 mV below to 6 mV above VCM over the mismatch samples,
    most likely the latch's offset over the preamp's gain of 5 to 8. With
    the DAC's switch changed (note 2.16) every sample was drawn anew, since
-   ngspice draws other values from the same seed once the netlist changes:
-   the phase gaps moved too (``phases``, ss sample 3, 2.319 ns before and
-   2.370 ns after). In the new sample 3 the trip point sits 10 to 12 mV
-   below VCM at every corner, and OUT reached 0.4744 V at ff against
-   0.475; the earlier draws had held the row at 0.478 V over the nine
-   runs, with trip points at ff 4 mV below VCM at worst. Open, listed in
-   ``signoff/pending``: the comparator's offset, or the per-cycle offset,
-   must shrink.
+   ngspice draws other values from the same seed once a device or a node
+   of the netlist changes (w = 8 written as 8.0 kept them, the switch's
+   body moved to VREFP alone did not): the phase gaps moved too
+   (``phases``, ss sample 3, 2.319 ns before and 2.370 ns after). In the
+   new sample 3 the trip point sits 10 to 12 mV below VCM at every corner,
+   and OUT reached 0.4744 V at ff against 0.475; the earlier draws had
+   held the row at 0.478 V over the nine runs, with trip points at ff 4 mV
+   below VCM at worst. A second draw at ff (``signoff sim`` with
+   ``--seed 2``, three samples) read OUT's lowest level at 0.491 V with
+   the new switch and 0.486 V with the old one, and the flip row, met in
+   the configured draw at 4.98%, missed in both (4.0 to 6.5% and 5.2 to
+   7.1%, note 2.14). Open, listed in ``signoff/pending``: the comparator's
+   offset, or the per-cycle offset, must shrink.
 
 3 Logic
 =======

@@ -89,7 +89,8 @@ The table below gives the rows of the sign-off configuration
 `build/signoff/ourcolsd/spec/table.md` of one run, `signoff run
 signoff/ourcolsd.toml` on a clean clone of commit 2666126, with the OTA,
 comparator and capacitor array extracted; the figures of the text above
-come from the same run. "sample N" is a fixed-seed mismatch run. Noise is
+come from the same run, and the `.ci/run` of commit 9cd60ce printed the
+same figures. "sample N" is a fixed-seed mismatch run. Noise is
 an estimate from `.noise`, since ngspice has no periodic noise analysis.
 "On the schematic" in the status column means that some blocks stay
 schematic. The conversion runs also print the analog error in counts,
@@ -214,20 +215,20 @@ earlier one, and stays listed with its attempts in `signoff/pending`. The
 all-transistor conversion (`make conversion-transistors`, ff, gear with
 `trtol=1`) took 1327 s a conversion in an earlier design.
 
-The whole `.ci/run` of commit 25aa442 took 3564 s of wall time and 219.3
-CPU-minutes (user plus system, printed at its end) on this 8-core
-machine, with `signoff run` on four cores. The eleven conversion runs
-took 123.3 CPU-minutes of it (182 in the run of commit 498b073),
-`logic_check` 27.9 (41), the `power` bench 5.7, the `agreement` bench,
-with three transistor conversions a corner, 21.5, the `model` bench
-3.3 and the `flow` bench about 6. The run of commit 3827e72, before the agreement bench,
-took 191.4 CPU-minutes and 3151 s. With the agreement
-bench the total is over the 200 CPU-minutes that a two-hour CI on a
-2-core machine allows, and is listed in `signoff/pending`. The run of
-commit 0bb7713 took 3522 s and 217.8 CPU-minutes, the eleven conversion
-runs 126.4 of them (113 to 153 s a conversion) and `logic_check` 27.2.
-A profile of the conversion deck found no block that sets its time
-points (design failures, note 3.15).
+The whole `.ci/run` of commit 9cd60ce took 1465 s of wall time and 92.0
+CPU-minutes (user plus system, printed at its end) on the faster 8-core
+machine, with `signoff run` on four cores; its eleven conversion runs took
+49.9 CPU-minutes (51 to 59 s a conversion) and the `agreement` bench 9.4.
+On the earlier machine the run of commit 25aa442 took 3564 s and 219.3
+CPU-minutes: the eleven conversion runs 123.3 (182 in the run of commit
+498b073), `logic_check` 27.9 (41), the `power` bench 5.7, the `agreement`
+bench 21.5, the `model` bench 3.3 and the `flow` bench about 6. The run of
+commit 3827e72, before the agreement bench, took 191.4 CPU-minutes and
+3151 s, and that of commit 0bb7713 3522 s and 217.8 CPU-minutes. The
+budget of 200 CPU-minutes, the most that ends within two hours on a 2-core
+machine, holds on the faster machine and not on the earlier one, and stays
+listed in `signoff/pending`. A profile of the conversion deck found no
+block that sets its time points (design failures, note 3.15).
 
 ## Fresh machine
 
