@@ -339,7 +339,8 @@ supply range (R34).
        DAC's PMOS to VREFP, body on VDDA, barely on.
      - serious
      - lvt PMOS, body on VREFP.
-     - ``settling_dac``, both rows: 25.6 ns worst.
+     - ``settling_dac`` rows: 25.6 ns worst (run of 2666126, extracted
+       core).
 
 4 Results
 =========
@@ -396,9 +397,11 @@ unless a row names another run.
      - The ideal count is computed from the replica's unloaded levels in
        every run.
    * - S1
-     - ``flip_error`` 0.16 to 5.59% of a Vr against 5 (CI run of commit
-       25aa442); open, attempts in design failures, note 2.14. A dead flip gives more than 100% and -8/9 count of
-       analog error (``tests/test_ideal.py``).
+     - ``flip_error`` 0.39 to 4.98% of a Vr against 5 (sign-off run of
+       commit 2666126, OTA, comparator and array extracted): met in that
+       draw, but 4.0 to 6.5% at ff in a second draw of three samples
+       (design failures, notes 2.14 and 2.17). A dead flip gives more than
+       100% and -8/9 count of analog error (``tests/test_ideal.py``).
    * - S2
      - FLIP is a level in the sequencer RTL; the conversion, power and
        agreement decks take their levels from its Icarus run, and
@@ -498,10 +501,10 @@ unless a row names another run.
        five pins in every cycle, 0 mismatches in every conversion run (CI
        run of commit 25aa442): met.
    * - R27
-     - ``analog_error_counts`` 0.24 to 0.29 at tt, 0.41 to 0.45 at ss and
-       0.25 to 0.32 at ff over the mismatch samples, 2.78 at tt and 20 MHz
-       (CI run of commit 25aa442); ``make test`` passes its known-answer
-       tests.
+     - ``analog_error_counts`` 0.25 to 0.30 at tt, 0.37 to 0.54 at ss and
+       0.27 to 0.32 at ff over the mismatch samples, 2.31 at tt and 20 MHz
+       (sign-off run of commit 2666126, extracted core); ``make test``
+       passes its known-answer tests.
    * - R28
      - The three delay cells of the delayed enable are kept (dont_touch,
        supplies tied first) and counted in the routed netlist, row

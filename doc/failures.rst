@@ -540,7 +540,7 @@ unless a note names the sign-off run inside ``.ci/run``.
    wait for it.
 
 2.16 DAC switch to VREFP barely on at ss and cold
-   The DAC's PMOS to VREFP (w = 8, l = 0.15, body on VDDA) has only VREFP,
+   The DAC's PMOS to VREFP (w = 8, l = 0.15, body on VDDA) had only VREFP,
    1.1 V, of gate drive, and its body sat 0.5 to 0.9 V above its source,
    which raised its threshold. At ss and -20 C it was barely on and Cr's
    bottom plate crept up to VREFP: the smallest falling step (COL 1.05 V,
@@ -576,11 +576,12 @@ unless a note names the sign-off run inside ``.ci/run``.
    and OUT reached 0.4744 V at ff against 0.475; the earlier draws had
    held the row at 0.478 V over the nine runs, with trip points at ff 4 mV
    below VCM at worst. A second draw at ff (``signoff sim`` with
-   ``--seed 2``, three samples) read OUT's lowest level at 0.491 V with
-   the new switch and 0.486 V with the old one, and the flip row, met in
-   the configured draw at 4.98%, missed in both (4.0 to 6.5% and 5.2 to
-   7.1%, note 2.14). Open, listed in ``signoff/pending``: the comparator's
-   offset, or the per-cycle offset, must shrink.
+   ``--seed 2``, three samples, OTA, comparator and array extracted) read
+   OUT's lowest level at 0.491 V with the new switch and 0.486 V with the
+   old one, and the flip row, met in the configured draw at 4.98%, missed
+   in both (4.0 to 6.5% and 5.2 to 7.1%, note 2.14). Open, listed in
+   ``signoff/pending``: the comparator's offset, or the per-cycle offset,
+   must shrink.
 
 3 Logic
 =======

@@ -209,11 +209,13 @@ to 153 s a conversion. On the machine of the sign-off run above the ten
 runs cost 50 to 57 s a conversion (`cpu_s_per_conversion`, ngspice's
 analysis time over its five conversions, four runs sharing the 8-core
 machine), and the deck with the DAC's earlier switch 49 to 53 s at ff on
-the same machine, so the difference is the machine's. The budget of 90 s a
-conversion on an idle machine is met on that machine and not on the
-earlier one, and stays listed with its attempts in `signoff/pending`. The
-all-transistor conversion (`make conversion-transistors`, ff, gear with
-`trtol=1`) took 1327 s a conversion in an earlier design.
+the same machine (`signoff sim` of `conversion`, three samples, OTA,
+comparator and array extracted), so the difference is the machine's. The
+budget of 90 s a conversion on an idle machine is met on that machine and
+not on the earlier one, and stays listed with its attempts in
+`signoff/pending`. The all-transistor conversion (`make
+conversion-transistors`, ff, gear with `trtol=1`) took 1327 s a conversion
+in an earlier design.
 
 The whole `.ci/run` of commit 9cd60ce took 1465 s of wall time and 92.0
 CPU-minutes (user plus system, printed at its end) on the faster 8-core
